@@ -1,0 +1,32 @@
+CELLS := geral_latbit_1 geral_latrd_1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all layout schematics extract lef test signoff clean
+
+all: layout schematics
+
+# LAYOUT
+layout:
+	GERAL_CELLS="$(CELLS)" GERAL_OUT=build $(MAGIC) scripts/build.tcl
+
+# SCHEMATICS
+schematics:
+	@for cell in $(CELLS); do scripts/netlist.sh $$cell build/xschem || exit 1; done
+
+# EXTRACTION
+extract: all
+	signoff extract signoff/geral.toml
+
+# Committed LEF is the rebuilt LEF, copied by hand after a layout change
+lef: layout
+	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+
+test:
+	tests/run
+
+signoff: all
+	signoff run signoff/geral.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+package ifneeded geral 0.1 [list source [file join $dir geral.tcl]]

@@ -1,0 +1,90 @@
+namespace eval geral::sizing {}
+
+# SERIES COUNT
+# N of a device is the number of series devices on the longest path
+# between the stage's two nodes that runs through it.
+
+proc geral::sizing::depth {tree} {
+    switch -- [lindex $tree 0] {
+        leaf {return 1}
+        series {
+            set total 0
+            foreach child [lindex $tree 1] {
+                incr total [depth $child]
+            }
+            return $total
+        }
+        parallel {
+            set most 0
+            foreach child [lindex $tree 1] {
+                set most [expr {max($most, [depth $child])}]
+            }
+            return $most
+        }
+    }
+}
+
+proc geral::sizing::series_counts {tree {extra 0}} {
+    switch -- [lindex $tree 0] {
+        leaf {return [list [expr {1 + $extra}]]}
+        parallel {
+            set counts {}
+            foreach child [lindex $tree 1] {
+                lappend counts {*}[series_counts $child $extra]
+            }
+            return $counts
+        }
+        series {
+            set depths {}
+            foreach child [lindex $tree 1] {
+                lappend depths [depth $child]
+            }
+            set total [tcl::mathop::+ {*}$depths]
+            set counts {}
+            foreach child [lindex $tree 1] childDepth $depths {
+                lappend counts {*}[series_counts $child [expr {$extra + $total - $childDepth}]]
+            }
+            return $counts
+        }
+    }
+}
+
+# WIDTHS
+# Equivalent-inverter widths in leaf order: X * Wref * N. A size of min
+# gives every device the reference width, which makes a stack of two a
+# half-strength reference with the same n to p ratio.
+
+proc geral::sizing::widths {tree strip size {options {}}} {
+    set key [expr {$strip eq "n" ? "wn" : "wp"}]
+    set reference [expr {$strip eq "n" ? $geral::tech::wn : $geral::tech::wp}]
+    set widths {}
+    foreach count [series_counts $tree] {
+        if {[dict exists $options $key]} {
+            set width [dict get $options $key]
+        } elseif {$size eq "min"} {
+            set width $reference
+        } elseif {[string is double -strict $size] && $size > 0} {
+            set width [expr {$size * $reference * $count}]
+        } else {
+            error "size '$size' is neither a drive nor min"
+        }
+        lappend widths [geral::tech::snap $width]
+    }
+    return $widths
+}
+
+# FINGERS
+# A width above the strip limit is split into equal fingers.
+
+proc geral::sizing::fingers {width strip} {
+    set limit [expr {$strip eq "n" ? $geral::tech::nfinger_max : $geral::tech::pfinger_max}]
+    if {![string is double -strict $width]} {
+        error "width '$width' is not a number"
+    }
+    set count [expr {max(1, int(ceil($width / $limit - 1e-9)))}]
+    set finger [geral::tech::snap [expr {double($width) / $count}]]
+    if {$finger < $geral::tech::width_min - 1e-9} {
+        error "width $width um is below the kit's minimum of $geral::tech::width_min um"
+    }
+    return [list $count $finger]
+}

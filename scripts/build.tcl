@@ -1,0 +1,23 @@
+lappend auto_path [file join [pwd] geral]
+package require geral
+
+set folder {}
+if {[info exists env(GERAL_CELL_DIR)]} {
+    set folder $env(GERAL_CELL_DIR)
+}
+
+set failed 0
+foreach name $env(GERAL_CELLS) {
+    if {[catch {
+        geral::load_cell $name $folder
+        set result [geral::views::build $name $env(GERAL_OUT)]
+        puts "built $name: [dict get $result plan sites] sites, strip order [dict get $result tried]"
+    } message]} {
+        puts stderr "error: $message\n$::errorInfo"
+        set failed 1
+    }
+}
+if {$failed} {
+    exit 1
+}
+quit -noprompt
