@@ -117,6 +117,35 @@ proc geral::route::terminals {plan} {
     return $terminals
 }
 
+# CONGESTION
+# The most met1 nets over one grid column, and their summed spans, for
+# ranking strip orders before any routing is tried.
+
+proc geral::route::congestion {plan} {
+    set grid [grid $plan]
+    set count [llength [dict get $grid xs]]
+    set load [lrepeat $count 0]
+    set total 0
+    dict for {net terminals} [terminals $plan] {
+        if {[llength $terminals] < 2} {
+            continue
+        }
+        set columns {}
+        foreach terminal $terminals {
+            foreach node [dict get $terminal access] {
+                lappend columns [lindex $node 0]
+            }
+        }
+        set low [tcl::mathfunc::min {*}$columns]
+        set high [tcl::mathfunc::max {*}$columns]
+        incr total [expr {$high - $low}]
+        for {set column $low} {$column <= $high} {incr column} {
+            lset load $column [expr {[lindex $load $column] + 1}]
+        }
+    }
+    return [list [tcl::mathfunc::max {*}$load] $total]
+}
+
 # FIXED SHAPES
 
 proc geral::route::fixed {plan} {
@@ -460,7 +489,6 @@ proc geral::route::contact_span {strip width} {
 
 proc geral::route::contacts {plan} {
     set half [expr {$geral::tech::licon / 2.0}]
-    set height [dict get $plan height]
     foreach region [dict get $plan regions] {
         if {![dict get $region contact]} {
             continue
@@ -470,17 +498,40 @@ proc geral::route::contacts {plan} {
         lassign [contact_span $strip [dict get $region width]] low high
         set layer [expr {$strip eq "n" ? "ndiffc" : "pdiffc"}]
         paint $layer [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+    }
+}
+
+# LI1
+# Every li1 shape of the cell as {net kind rect}: rails, contacts, spines
+# and pads. Drawing and the pin tabs work from this one list.
+
+proc geral::route::li_shapes {plan} {
+    set half [expr {$geral::tech::licon / 2.0}]
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    set rail [expr {$geral::tech::rail_li / 2.0}]
+    set shapes [list \
+        [list VGND rail [list 0 -$rail $width $rail]] \
+        [list VPWR rail [list 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]]]
+
+    foreach region [dict get $plan regions] {
+        if {![dict get $region contact]} {
+            continue
+        }
+        set strip [dict get $region strip]
+        set x [dict get $region x]
+        lassign [contact_span $strip [dict get $region width]] low high
         set liLow [expr {$low - $geral::tech::li_overhang}]
         set liHigh [expr {$high + $geral::tech::li_overhang}]
         set net [dict get $region net]
-        if {$net eq "VGND"} {
+        if {$net eq "VGND" && $strip eq "n"} {
             set liLow 0
-        } elseif {$net eq "VPWR"} {
+        } elseif {$net eq "VPWR" && $strip eq "p"} {
             set liHigh $height
         } elseif {$net in {VGND VPWR}} {
             error "$net meets the $strip strip"
         }
-        paint locali [list [expr {$x - $half}] $liLow [expr {$x + $half}] $liHigh]
+        lappend shapes [list $net $strip [list [expr {$x - $half}] $liLow [expr {$x + $half}] $liHigh]]
     }
 
     # spines on the outer side of an end contact, clear of the first pad
@@ -494,7 +545,103 @@ proc geral::route::contacts {plan} {
         }
         set low [expr {$geral::tech::diff_contact_bottom - $geral::tech::li_overhang}]
         set high [expr {$geral::tech::pdiff_contact_top + $geral::tech::li_overhang}]
-        paint locali [list [lindex $span 0] $low [lindex $span 1] $high]
+        lappend shapes [list [dict get $spine net] spine [list [lindex $span 0] $low [lindex $span 1] $high]]
+    }
+
+    set padBottom [expr {$geral::tech::pad_licon_bottom - $geral::tech::pad_poly_end}]
+    set padTop [expr {$geral::tech::pad_licon_bottom + $geral::tech::licon + $geral::tech::pad_poly_end}]
+    foreach pad [dict get $plan pads] {
+        set x [dict get $pad x]
+        lappend shapes [list [dict get $pad net] pad [list [expr {$x - $half}] $padBottom [expr {$x + $half}] $padTop]]
+    }
+    return $shapes
+}
+
+# PIN TABS
+# A pin's li1 is widened, where li.3 allows, until it holds an mcon
+# centred on a crossing of the kit's li1 and met1 tracks. Pins that no
+# widening can serve are returned as misses.
+
+proc geral::route::pin_tabs {plan description} {
+    set shapes [li_shapes $plan]
+    set tabs {}
+    set misses {}
+    set pins [dict keys [dict get $description pins]]
+    set half [expr {$geral::tech::mcon / 2.0}]
+    foreach pin $pins {
+        set done 0
+        foreach shape $shapes {
+            lassign $shape net kind rect
+            if {$net ne $pin} {
+                continue
+            }
+            lassign $rect x1 y1 x2 y2
+            foreach y [Tracks $geral::tech::track_y0 $geral::tech::track_dy $y1 $y2] {
+                if {$y - $half < $y1 - 1e-9 || $y + $half > $y2 + 1e-9} {
+                    continue
+                }
+                foreach x [Nearest [expr {($x1 + $x2) / 2.0}]] {
+                    set wide [list [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2]
+                    if {[LiClear [concat $shapes $tabs] $net $wide]} {
+                        if {$wide ne $rect} {
+                            lappend tabs [list $net tab $wide]
+                        }
+                        set done 1
+                        break
+                    }
+                }
+                if {$done} {
+                    break
+                }
+            }
+            if {$done} {
+                break
+            }
+        }
+        if {!$done} {
+            lappend misses $pin
+        }
+    }
+    return [dict create tabs $tabs misses $misses]
+}
+
+proc geral::route::Tracks {origin step low high} {
+    set values {}
+    for {set index [expr {int(ceil(($low - $origin) / $step - 1e-9))}]} {$origin + $index * $step <= $high + 1e-9} {incr index} {
+        lappend values [geral::tech::snap [expr {$origin + $index * $step}]]
+    }
+    return $values
+}
+
+# The two li1 tracks either side of x, nearest first
+proc geral::route::Nearest {x} {
+    set step $geral::tech::track_dx
+    set index [expr {floor(($x - $geral::tech::track_x0) / $step)}]
+    set below [geral::tech::snap [expr {$geral::tech::track_x0 + $index * $step}]]
+    set above [geral::tech::snap [expr {$below + $step}]]
+    if {$x - $below <= $above - $x} {
+        return [list $below $above]
+    }
+    return [list $above $below]
+}
+
+proc geral::route::LiClear {shapes net rect} {
+    foreach shape $shapes {
+        lassign $shape other kind otherRect
+        if {$other eq $net} {
+            continue
+        }
+        if {[Distance $otherRect $rect] < $geral::tech::li_space - 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc geral::route::li {plan description} {
+    set tabs [dict get [pin_tabs $plan $description] tabs]
+    foreach shape [concat [li_shapes $plan] $tabs] {
+        paint locali [lindex $shape 2]
     }
 }
 
@@ -527,7 +674,6 @@ proc geral::route::poly {plan} {
         paint poly [list [expr {$x - $gate}] $nTop [expr {$x + $gate}] $pBottom]
         paint poly [list [expr {$x - $padHalf}] $padBottom [expr {$x + $padHalf}] $padTop]
         paint polycont [list [expr {$x - $licon}] $geral::tech::pad_licon_bottom [expr {$x + $licon}] [expr {$geral::tech::pad_licon_bottom + $geral::tech::licon}]]
-        paint locali [list [expr {$x - $licon}] $padBottom [expr {$x + $licon}] $padTop]
     }
 }
 
@@ -537,10 +683,8 @@ proc geral::route::frame {plan} {
     set width [dict get $plan width]
     set height [dict get $plan height]
     set metal [expr {$geral::tech::rail_met1 / 2.0}]
-    set li [expr {$geral::tech::rail_li / 2.0}]
     foreach y [list 0 $height] {
         paint metal1 [list 0 [expr {$y - $metal}] $width [expr {$y + $metal}]]
-        paint locali [list 0 [expr {$y - $li}] $width [expr {$y + $li}]]
         foreach x [rail_mcons $plan] {
             paint mcon [Square $x $y $geral::tech::mcon]
         }

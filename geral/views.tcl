@@ -6,12 +6,20 @@ namespace eval geral::views {}
 
 proc geral::views::build {name folder} {
     set description $::geral::cells($name)
-    set candidates [geral::place::candidates $description]
+    set plans {}
+    foreach candidate [geral::place::candidates $description] {
+        set plan [geral::place::plan $description $candidate]
+        set rank [list [dict get $candidate breaks] [llength [dict get $candidate columns]] {*}[geral::route::congestion $plan]]
+        lappend plans [list $rank $plan]
+    }
+    foreach key {3 2 1 0} {
+        set plans [lsort -integer -index [list 0 $key] $plans]
+    }
     set chosen {}
     set tried 0
-    foreach candidate $candidates {
+    foreach entry $plans {
+        set plan [lindex $entry 1]
         incr tried
-        set plan [geral::place::plan $description $candidate]
         set routed [geral::route::wires $plan]
         if {![dict exists $routed failed]} {
             set chosen $plan
@@ -37,6 +45,7 @@ proc geral::views::build {name folder} {
 
     geral::place::diffusion $plan
     geral::route::contacts $plan
+    geral::route::li $plan $description
     geral::route::poly $plan
     geral::route::frame $plan
     geral::route::metal [dict get $routed shapes]
