@@ -2,7 +2,7 @@ CELLS := geral_latbit_1 geral_latrd_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout schematics extract lef test signoff clean
+.PHONY: all layout schematics extract lef check signoff clean
 
 all: layout schematics
 
@@ -22,8 +22,8 @@ extract: all
 lef: layout
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 
-test:
-	tests/run
+check:
+	scripts/check.sh
 
 signoff: all
 	signoff run signoff/geral.toml
