@@ -2,7 +2,7 @@ geral::cell geral_latbit_1 {
     drive 1
     pins {D input WE input WEB input Q output}
     legal {WE ^ WEB}
-    latch {enable WE data D}
+    latch {enable WE enable_bar WEB data D}
     function {Q = D while WE}
 
     # STORAGE LOOP

@@ -2,8 +2,8 @@ geral::cell geral_latrd_1 {
     drive 1
     pins {D input WE input WEB input RE input REB input Z output}
     legal {WE ^ WEB RE ^ REB}
-    latch {enable WE data D}
-    three_state {pin Z enable RE}
+    latch {enable WE enable_bar WEB data D}
+    three_state {pin Z enable RE enable_bar REB}
     function {Z = !Q while RE, Q = D while WE}
 
     # STORAGE LOOP

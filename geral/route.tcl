@@ -639,10 +639,11 @@ proc geral::route::LiClear {shapes net rect} {
 }
 
 proc geral::route::li {plan description} {
-    set tabs [dict get [pin_tabs $plan $description] tabs]
-    foreach shape [concat [li_shapes $plan] $tabs] {
+    set access [pin_tabs $plan $description]
+    foreach shape [concat [li_shapes $plan] [dict get $access tabs]] {
         paint locali [lindex $shape 2]
     }
+    return [dict get $access misses]
 }
 
 # POLY

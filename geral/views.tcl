@@ -45,7 +45,10 @@ proc geral::views::build {name folder} {
 
     geral::place::diffusion $plan
     geral::route::contacts $plan
-    geral::route::li $plan $description
+    set misses [geral::route::li $plan $description]
+    if {$misses ne {}} {
+        puts "note: $name pins off every track crossing: $misses"
+    }
     geral::route::poly $plan
     geral::route::frame $plan
     geral::route::metal [dict get $routed shapes]

@@ -70,6 +70,67 @@ foreach name [listed_cells $root] {
     } -result equal
 }
 
+# PIN ACCESS
+# Every signal pin holds an mcon-sized square of li1 centred on a crossing
+# of the kit's tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k).
+
+proc pin_rects {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set pins [dict create]
+    set pin {}
+    set layer {}
+    foreach line $lines {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+            dict set pins $pin {}
+        } elseif {[regexp {^\s*END\s+(\S+)} $line -> name] && $name eq $pin} {
+            set pin {}
+        } elseif {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
+        } elseif {$pin ne {} && $layer eq "li1" && [regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend pins $pin [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $pins
+}
+
+proc holds_crossing {rects} {
+    set half 0.085
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        for {set k 0} {0.23 + 0.46 * $k <= $x2} {incr k} {
+            set x [expr {0.23 + 0.46 * $k}]
+            if {$x - $half < $x1 - 1e-6 || $x + $half > $x2 + 1e-6} continue
+            for {set j 0} {0.17 + 0.34 * $j <= $y2} {incr j} {
+                set y [expr {0.17 + 0.34 * $j}]
+                if {$y - $half >= $y1 - 1e-6 && $y + $half <= $y2 + 1e-6} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
+test cells-4.0 {a pin of one narrow li1 rectangle off the tracks holds no crossing} -body {
+    list [holds_crossing {{1.025 0.995 1.195 1.325}}] [holds_crossing {{1.025 0.995 1.235 1.325}}]
+} -result {0 1}
+
+set index 0
+foreach name [listed_cells $root] {
+    set description [geral::load_cell $name]
+    foreach pin [dict keys [dict get $description pins]] {
+        incr index
+        test cells-4.$index "$name pin $pin holds a track crossing" -body {
+            set pins [pin_rects [file join $build lef $name.lef]]
+            if {![dict exists $pins $pin]} {
+                return "no pin"
+            }
+            expr {[holds_crossing [dict get $pins $pin]] ? "holds" : "misses"}
+        } -result holds
+    }
+}
+
 # SITE BUDGETS
 set index 0
 foreach {name budget} {geral_latbit_1 12 geral_latrd_1 20} {

@@ -1,0 +1,212 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work (findings R1 to R8), and a
+second review of the plan added five cases (S1 to S5). This table follows
+each of them to the design change that answers it and to the test or run
+that covers it. Where nothing covers a finding yet, the open item is named
+as it stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 32 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two three-state drivers of one bitline stop the flow's synthesis at
+       Yosys ``check -assert`` ("multiple conflicting drivers").
+     - high
+     - Our own Yosys script synthesises only the decode and control; the
+       array is a structural netlist passed through SYNTH_NETLIST_FILES,
+       with the bitlines set dont_touch before repair.
+     - Nothing yet. The block is not built (``plan:block``,
+       ``geral:routed``).
+   * - R2
+     - With Wp = 1.10 um every pull-up needs two fingers, and latbit_1,
+       latrd_1 and camx_1 miss their area goals.
+     - high
+     - Wp = 1.00 um in one finger; only stages that drive a cell output are
+       sized at the cell's drive; storage-loop three-states are minimum
+       stacks (n 0.42 um, p 1.00 um a device).
+     - ``tests/cells.test`` compares each built cell's predicted gate
+       columns with its layout and its width with the plan. The locked area
+       goals pass for latbit_1 (0.75) and latrd_1 (0.70). The widths are
+       held to the schematics by ``tests/schematic.test``.
+   * - R3
+     - Plain W/N stacks miss the balance limits (NAND3 rise over fall 1.25
+       to 1.57 at tt, AOI22 1.21 to 1.25).
+     - high
+     - A reference bench measures the series factor of two- and
+       three-device stacks; sizing uses W/N by default and the measured
+       factor where a cell misses its limit.
+     - Nothing yet. The balance benches and the reference bench are not
+       written (``geral:spec:*_balance*``, ``plan:bench:reference``).
+   * - R4
+     - geral_latbit_1 is in no block, so the routed check fails.
+     - high
+     - Each CAM entry has a valid bit in geral_latbit_1.
+     - Nothing yet (``geral:routed``).
+   * - R5
+     - A word's clock gate opens one cycle late, so a write stores the next
+       cycle's data.
+     - medium
+     - GATE is decoded from the write inputs before the edge, and the data
+       flops capture on that same edge.
+     - Nothing yet. The block and its routed-netlist simulation are not
+       built (``plan:block``).
+   * - R6
+     - CI does not fit 60 minutes on two cores.
+     - medium
+     - 3 by 3 constraint tables bracketed from a neighbour, one transient
+       for both edges, a step chosen against 1 ps, and step times measured
+       under ``taskset -c 0,1``.
+     - ``scripts/check.sh`` prints each step's time. The first landing took
+       24.5 s on eight cores and 30.3 s under ``taskset -c 0,1``, with no
+       characterisation and no block yet.
+   * - R7
+     - A ROM bit drives one edge only, so its balance row has no figure.
+     - medium
+     - A ROM bit's imbalance is its enable delay against its partner's, with
+       both extracted netlists in one deck.
+     - Nothing yet (``plan:cell:geral_rom0_1``, ``plan:cell:geral_rom1_1``).
+   * - R8
+     - The hold of D against WE closing becomes positive (+25 to +50 ps)
+       when WEB lags WE by 150 ps.
+     - low
+     - The Liberty keeps the simultaneous-edge constraints; a skew bench
+       finds the largest lag they tolerate, and the wordline drivers are
+       held to it.
+     - Nothing yet (``plan:bench:skew``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - Answer
+     - Covered by
+   * - S1
+     - With pin Q inside the storage loop, 100 fF on Q undoes a write that
+       meets a light-load setup time.
+     - Held, and fixed. ``bench/q_load_write.sp`` showed the five-column
+       bit losing the write at every lead from 0 to 500 ps with 100 fF on Q
+       (it needs 600 ps at tt and 850 ps at ss), while a bit whose feedback
+       reads its own inverter keeps it from 150 ps (tt) and 225 ps (ss).
+       geral_latbit_1 drives Q from a separate inverter (seven columns with
+       the split enables, nine sites).
+     - The spec row ``geral_latbit_1_q_load_write`` (Q above 90% of vdd
+       after the write with 100 fF and a 0.4 ns lead, at every corner, on
+       the extracted netlist), and the fault
+       ``tests/faults/latbit_feedback_reads_q.patch``, which puts Q back in
+       the loop and is caught by that row at all three corners.
+   * - S2
+     - A complement enable wired to the wrong word passes the block's
+       simulation, because the Verilog models ignore WEB and REB.
+     - Not built yet. The block simulation must check, at every instance,
+       that each legal pair is opposite once settled, with a test that
+       wires one REB to the wrong word.
+     - ``plan:case:complement_pair_assertion``.
+   * - S3
+     - A late REB is not timed, because the three-state arcs start from RE
+       only.
+     - Not built yet. The descriptions now name the complement of each
+       enable (``enable_bar`` in ``latch`` and ``three_state``), so that the
+       characteriser can write arcs from WEB and REB as well.
+     - ``plan:case:complement_pin_arcs``.
+   * - S4
+     - An unwritten CAM entry can match after power-up, because the valid
+       bits have no reset.
+     - Not built yet. The block needs a reset that opens the valid-bit
+       latches with their data at 0, and a test that searches before any
+       write.
+     - ``plan:case:cam_valid_reset``.
+   * - S5
+     - Cells larger or hungrier than the kit's still pass, because six
+       area goals have no bound and no row covers energy.
+     - Held. The project's configuration bounds the area of the other seven
+       cells at 1.0 of the kit cells they replace. The column count from
+       descriptions below shows that four of the later cells miss that
+       bound with the plain method. The energy bound needs Liberty.
+     - ``geral:goals:*_area_bound`` and ``plan:case:energy_against_kit``.
+
+Column counts before layout
+---------------------------
+
+The counts below come from ``tclsh scripts/count_columns.tcl``, run on the
+commit that added this table. The two built cells use ``cells/``; the other
+descriptions are first sketches in ``doc/planned/``, written only for this
+count. The ROM bits are left out, because their tied input is not drawn by
+this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Columns
+     - Sites
+     - Area (um2)
+     - Kit area (um2)
+   * - geral_latbit_1
+     - 12
+     - 7
+     - 9
+     - 11.26
+     - 15.01
+   * - geral_latrd_1
+     - 18
+     - 12
+     - 14
+     - 17.52
+     - 25.02
+   * - geral_camx_1
+     - 26
+     - 15
+     - 17
+     - 21.27
+     - 23.77
+   * - geral_rdrv_4
+     - 28
+     - 22
+     - 25
+     - 31.28
+     - 16.27
+   * - geral_rdrv_2
+     - 14
+     - 11
+     - 13
+     - 16.27
+     - 11.26
+   * - geral_rdmux2i_2
+     - 8
+     - 6
+     - 8
+     - 10.01
+     - 13.76
+   * - geral_wlnand3_2
+     - 18
+     - 12
+     - 14
+     - 17.52
+     - 10.01
+   * - geral_wldrv_4
+     - 14
+     - 8
+     - 10
+     - 12.51
+     - 6.26
+
+The read drivers and the wordline cells need another form before they are
+drawn: the read drivers have split enables in every finger, and the NAND3
+of drive 2 has four nfet fingers on each input.

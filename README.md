@@ -11,7 +11,7 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 | geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 9 | 11.26 | dlxtp_1 (15.01) |
 | geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 14 | 17.52 | dlxtp_1 plus ebufn_1 (25.02) |
 
-Every cell also has VPWR, VGND, VPB and VNB. WEB and REB are driven from outside and must be the complements of WE and RE. The areas are those of the sign-off run of the latest landing. The other eight cells of the plan are listed in `signoff/pending`.
+Every cell also has VPWR, VGND, VPB and VNB. WEB and REB are driven from outside and must be the complements of WE and RE. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other eight cells of the plan are listed in `signoff/pending`.
 
 ## Setting up
 
@@ -44,3 +44,7 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 | xschem 3.4 | schematics and their netlists |
 | signoff | DRC, abutment, LVS, extraction, LEF, originality, logic and the sign-off verdict |
 | tclsh 8.6 with tcltest | unit tests |
+
+## Budgets
+
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. On the commit that added this section it took 24.5 s on eight cores and 30.3 s under `taskset -c 0,1`, of which the sign-off run took 14.6 s and 20.1 s. Characterisation and the block are not built yet.
