@@ -487,8 +487,10 @@ proc geral::route::contact_span {strip width} {
     return [list $low $high]
 }
 
-proc geral::route::contacts {plan} {
+# Each contacted region as {strip net rect}, the rect being the licon area
+proc geral::route::contact_areas {plan} {
     set half [expr {$geral::tech::licon / 2.0}]
+    set areas {}
     foreach region [dict get $plan regions] {
         if {![dict get $region contact]} {
             continue
@@ -496,8 +498,15 @@ proc geral::route::contacts {plan} {
         set strip [dict get $region strip]
         set x [dict get $region x]
         lassign [contact_span $strip [dict get $region width]] low high
-        set layer [expr {$strip eq "n" ? "ndiffc" : "pdiffc"}]
-        paint $layer [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+        lappend areas [list $strip [dict get $region net] [list [expr {$x - $half}] $low [expr {$x + $half}] $high]]
+    }
+    return $areas
+}
+
+proc geral::route::contacts {plan} {
+    foreach area [contact_areas $plan] {
+        lassign $area strip net rect
+        paint [expr {$strip eq "n" ? "ndiffc" : "pdiffc"}] $rect
     }
 }
 
@@ -514,16 +523,11 @@ proc geral::route::li_shapes {plan} {
         [list VGND rail [list 0 -$rail $width $rail]] \
         [list VPWR rail [list 0 [expr {$height - $rail}] $width [expr {$height + $rail}]]]]
 
-    foreach region [dict get $plan regions] {
-        if {![dict get $region contact]} {
-            continue
-        }
-        set strip [dict get $region strip]
-        set x [dict get $region x]
-        lassign [contact_span $strip [dict get $region width]] low high
+    foreach area [contact_areas $plan] {
+        lassign $area strip net rect
+        lassign $rect x1 low x2 high
         set liLow [expr {$low - $geral::tech::li_overhang}]
         set liHigh [expr {$high + $geral::tech::li_overhang}]
-        set net [dict get $region net]
         if {$net eq "VGND" && $strip eq "n"} {
             set liLow 0
         } elseif {$net eq "VPWR" && $strip eq "p"} {
@@ -531,7 +535,7 @@ proc geral::route::li_shapes {plan} {
         } elseif {$net in {VGND VPWR}} {
             error "$net meets the $strip strip"
         }
-        lappend shapes [list $net $strip [list [expr {$x - $half}] $liLow [expr {$x + $half}] $liHigh]]
+        lappend shapes [list $net $strip [list $x1 $liLow $x2 $liHigh]]
     }
 
     # spines on the outer side of an end contact, clear of the first pad
@@ -753,17 +757,16 @@ proc geral::route::Port {index name direction use layer rect} {
 
 # A pin label sits on a pad, else on its first contact
 proc geral::route::PinRect {plan name} {
-    set half [expr {$geral::tech::licon / 2.0}]
     foreach pad [dict get $plan pads] {
         if {[dict get $pad net] eq $name} {
             return [Square [dict get $pad x] $geral::tech::row_pad $geral::tech::licon]
         }
     }
-    foreach region [dict get $plan regions] {
-        if {[dict get $region net] eq $name && [dict get $region contact]} {
-            lassign [contact_span [dict get $region strip] [dict get $region width]] low high
-            set x [dict get $region x]
-            return [list [expr {$x - $half}] $low [expr {$x + $half}] [expr {$low + $geral::tech::licon}]]
+    foreach area [contact_areas $plan] {
+        lassign $area strip net rect
+        if {$net eq $name} {
+            lassign $rect x1 low x2 high
+            return [list $x1 $low $x2 [expr {$low + $geral::tech::licon}]]
         }
     }
     error "pin $name has no li1 shape"
