@@ -168,10 +168,13 @@ proc geral::place::plan {description candidate} {
     # spines
     # Where both strips end in one net, li1 along the outer edge joins them
     dict set plan spines {}
+    set xs [lmap region [dict get $plan regions] {dict get $region x}]
+    set edges [dict create left [tcl::mathfunc::min {*}$xs] right [tcl::mathfunc::max {*}$xs]]
     foreach end {left right} {
         set ends [dict create]
         foreach region [dict get $plan regions] {
-            if {[dict get $region end] eq $end && [dict get $region contact]} {
+            if {[dict get $region end] eq $end && [dict get $region contact]
+                    && abs([dict get $region x] - [dict get $edges $end]) < 1e-6} {
                 dict set ends [dict get $region strip] $region
             }
         }
