@@ -455,7 +455,7 @@ proc geral::route::Box {rect} {
 proc geral::route::Units {rect} {
     lassign [magic::tech lambda] numerator denominator
     set scale [expr {200.0 * $numerator / $denominator}]
-    return [lmap value $rect {expr {round($value * $scale)}}]
+    return [lmap value $rect {expr {$value * $scale}}]
 }
 
 proc geral::route::paint {layer rect} {

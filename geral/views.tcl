@@ -68,6 +68,37 @@ proc geral::views::write {name folder} {
     cd [file join $folder mag]
     magic::save $name
     cd $here
+    MaskHints [file join $folder mag $name.mag]
     magic::gds write [file join $folder gds $name.gds]
     magic::lef write [file join $folder lef $name.lef]
+}
+
+# Magic 8.3.629 saves mask-hint properties without their values, so the
+# .mag would lose its implants when read back. The values are written in
+# again, in the file's 5 nm units.
+proc geral::views::MaskHints {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {string FIXED_BBOX 0 0 (\d+) (\d+)} $text -> width height]} {
+        error "$path: no FIXED_BBOX"
+    }
+    set hints [dict create \
+        NSDM [list 0 [Units $geral::tech::nsdm_bottom] $width [Units $geral::tech::nsdm_top]] \
+        PSDM [list 0 [Units $geral::tech::psdm_bottom] $width [Units $geral::tech::psdm_top]] \
+        STDCELL [list 0 0 $width $height]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^string MASKHINTS_(\S+)\s*$} $line -> layer] && [dict exists $hints $layer]} {
+            set line "string MASKHINTS_$layer [dict get $hints $layer]"
+        }
+        lappend lines $line
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
+
+proc geral::views::Units {value} {
+    return [expr {round($value * 200)}]
 }
