@@ -585,7 +585,9 @@ proc geral::route::pin_tabs {plan description} {
                     continue
                 }
                 foreach x [Nearest [expr {($x1 + $x2) / 2.0}]] {
-                    set wide [list [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2]
+                    set wide [lmap value [list [expr {min($x1, $x - $half)}] $y1 [expr {max($x2, $x + $half)}] $y2] {
+                        geral::tech::snap $value
+                    }]
                     if {[LiClear [concat $shapes $tabs] $net $wide]} {
                         if {$wide ne $rect} {
                             lappend tabs [list $net tab $wide]
