@@ -27,6 +27,28 @@ Run every test, which also builds the library, extracts it and runs the whole si
 
 `make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it.
 
+## Writing a cell
+
+A description names the pins, the legal input pairs and the stages. A stage drives one net.
+
+    geral::cell geral_latbit_1 {
+        drive 1
+        pins {D input WE input WEB input Q output}
+        legal {WE ^ WEB}
+        stage m tristate {data D enable WE enable_bar WEB size min}
+        stage qi static {pulldown m size min}
+        stage m tristate {data qi enable WEB enable_bar WE size min}
+        stage Q static {pulldown m}
+    }
+
+| Kind | Options | Devices |
+|---|---|---|
+| static | `pulldown`, a series-parallel expression such as `A*B + C*(D+E)` | the pull-down as written, and its dual as the pull-up |
+| tristate | `data`, `enable`, `enable_bar` | enable next to the output and data next to the rail, in both strips |
+| tgate | `input`, `select`, `select_bar` | an nfet and a pfet in parallel |
+
+A stage is sized at the cell's drive unless it has `size min`, which gives every device the reference width (n 0.42 um, p 1.00 um). `wn` and `wp` set a width directly. A description with an unknown stage kind, a garbled expression, a pin that is never connected or a width under 0.42 um stops the build with an error naming the cell and the stage, and nothing is written.
+
 ## Layout
 
 The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites, met1 rails 0.48 um wide on li1, nwell from y = 1.305, the kit's implant edges, and areaid.standardc over the boundary. There are no taps inside.
