@@ -67,9 +67,9 @@ First review
      - 3 by 3 constraint tables bracketed from a neighbour, one transient
        for both edges, a step chosen against 1 ps, and step times measured
        under ``taskset -c 0,1``.
-     - ``scripts/check.sh`` prints each step's time. The first landing took
-       24.5 s on eight cores and 30.3 s under ``taskset -c 0,1``, with no
-       characterisation and no block yet.
+     - ``scripts/check.sh`` prints each step's time. ``bash .ci/run`` of the
+       first landing took 30.0 s on eight cores and 35.2 s under
+       ``taskset -c 0,1``, with no characterisation and no block yet.
    * - R7
      - A ROM bit drives one edge only, so its balance row has no figure.
      - medium

@@ -69,4 +69,4 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. On the commit that added this section it took 24.5 s on eight cores and 30.3 s under `taskset -c 0,1`, of which the sign-off run took 14.6 s and 20.1 s. Characterisation and the block are not built yet.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. On the commit that last changed this section, `bash .ci/run` in a fresh clone took 30.0 s on eight cores and 35.2 s under `taskset -c 0,1`, of which the sign-off run took 19.0 s and 22.4 s. Characterisation and the block are not built yet.
