@@ -366,59 +366,6 @@ proc geral::route::Bridge {a b} {
     return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-proc geral::route::Covered {rect rects} {
-    lassign $rect x1 y1 x2 y2
-    if {$x2 - $x1 < 1e-9 || $y2 - $y1 < 1e-9} {
-        return 1
-    }
-    if {$rects eq {}} {
-        return 0
-    }
-    set rest [lassign $rects first]
-    lassign $first fx1 fy1 fx2 fy2
-    if {$fx1 >= $x2 || $fx2 <= $x1 || $fy1 >= $y2 || $fy2 <= $y1} {
-        return [Covered $rect $rest]
-    }
-    foreach piece [list \
-            [list $x1 $y1 [expr {min($x2, $fx1)}] $y2] \
-            [list [expr {max($x1, $fx2)}] $y1 $x2 $y2] \
-            [list [expr {max($x1, $fx1)}] $y1 [expr {min($x2, $fx2)}] [expr {min($y2, $fy1)}]] \
-            [list [expr {max($x1, $fx1)}] [expr {max($y1, $fy2)}] [expr {min($x2, $fx2)}] $y2]] {
-        if {![Covered $piece $rest]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# The filler between two facing rectangles, over their common span
-proc geral::route::Bridge {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set x1 [expr {max($ax1, $bx1)}]
-    set x2 [expr {min($ax2, $bx2)}]
-    set y1 [expr {max($ay1, $by1)}]
-    set y2 [expr {min($ay2, $by2)}]
-    if {$x1 > $x2} {
-        set gap [list $x2 $x1]
-    } else {
-        set gap [list $x1 $x2]
-    }
-    if {$y1 > $y2} {
-        set span [list $y2 $y1]
-    } else {
-        set span [list $y1 $y2]
-    }
-    # facing along x or y: take the common span of the other axis
-    if {$x1 > $x2 && $y1 <= $y2} {
-        return [list $x2 $y1 $x1 $y2]
-    }
-    if {$y1 > $y2 && $x1 <= $x2} {
-        return [list $x1 $y2 $x2 $y1]
-    }
-    return [list [lindex $gap 0] [lindex $span 0] [lindex $gap 1] [lindex $span 1]]
-}
-
 proc geral::route::wires {plan} {
     variable order_limit
     set grid [grid $plan]
