@@ -1,5 +1,18 @@
 namespace eval geral::network {
     variable kinds {static tristate tgate tie}
+    variable directions {input output}
+    variable rails {VGND VPWR VNB VPB}
+    variable fields {
+        latch {enable enable_bar data}
+        three_state {pin enable enable_bar}
+    }
+    # Options each kind takes
+    variable options {
+        static {pulldown size wn wp ln lp stacks}
+        tristate {data enable enable_bar size wn wp ln lp stacks}
+        tgate {input select select_bar size wn wp ln lp}
+        tie {rail}
+    }
 }
 
 # EXPRESSIONS
@@ -200,7 +213,8 @@ proc geral::network::LRange {last} {
 # CELL DESCRIPTIONS
 
 proc geral::cell {name body} {
-    set description [dict create name $name drive 1 pins {} legal {} function {} latch {} stages {}]
+    set description [dict create name $name drive 1 pins {} legal {} function {} latch {} \
+        three_state {} stages {}]
     namespace eval ::geral::describe {}
     set ::geral::describe::current $description
     if {[catch {namespace eval ::geral::describe $body} message]} {
@@ -227,8 +241,31 @@ namespace eval geral::describe {
 
 proc geral::network::check {description} {
     variable kinds
+    variable directions
+    variable rails
     set cell [dict get $description name]
-    set driven {}
+    set pins [dict get $description pins]
+    if {[catch {dict size $pins}]} {
+        error "$cell: pins '$pins' are not name and direction pairs"
+    }
+    foreach name [Twice $pins] {
+        error "$cell: pin $name is named twice"
+    }
+    dict for {pin direction} $pins {
+        if {$direction ni $directions} {
+            error "$cell: pin $pin has direction '$direction', not input or output"
+        }
+        if {$pin in $rails} {
+            error "$cell: pin $pin is a supply, which every cell has already"
+        }
+    }
+    set drive [dict get $description drive]
+    if {![string is double -strict $drive] || $drive <= 0} {
+        error "$cell: drive '$drive' is not a positive number"
+    }
+
+    # stages
+    set drivers [dict create]
     set used {}
     foreach stage [dict get $description stages] {
         set where "$cell stage [dict get $stage index] ([dict get $stage net])"
@@ -236,25 +273,133 @@ proc geral::network::check {description} {
         if {$kind ni $kinds} {
             error "$where: unknown stage kind '$kind'"
         }
+        if {[catch {StageOptions $stage} message]} {
+            error "$where: $message"
+        }
         if {[catch {stage_inputs $stage} inputs]} {
             error "$where: $inputs"
         }
-        lappend driven [dict get $stage net]
+        set net [dict get $stage net]
+        if {[dict exists $pins $net] && [dict get $pins $net] eq "input"} {
+            error "$where: drives input pin $net"
+        }
+        if {$net in $rails} {
+            error "$where: drives the supply $net"
+        }
+        dict lappend drivers $net $stage
         lappend used {*}$inputs
     }
-    dict for {pin direction} [dict get $description pins] {
+
+    # a static or tie stage must be the only driver of its net
+    dict for {net stages} $drivers {
+        if {[llength $stages] < 2} {
+            continue
+        }
+        foreach stage $stages {
+            if {[dict get $stage kind] in {static tie}} {
+                error "$cell stage [dict get $stage index] ($net): a [dict get $stage kind] stage\
+                    shares net $net with [expr {[llength $stages] - 1}] other stage(s)"
+            }
+        }
+    }
+
+    dict for {pin direction} $pins {
         if {$direction eq "input" && $pin ni $used} {
             error "$cell: pin $pin is never connected"
         }
-        if {$direction eq "output" && $pin ni $driven} {
+        if {$direction eq "output" && ![dict exists $drivers $pin]} {
             error "$cell: pin $pin is never connected"
         }
     }
     foreach net $used {
-        if {$net ni $driven && ![dict exists $description pins $net]} {
+        if {![dict exists $drivers $net] && ![dict exists $pins $net]} {
             error "$cell: net $net is read but never driven"
         }
     }
+    dict for {net stages} $drivers {
+        if {$net ni $used && ![dict exists $pins $net]} {
+            set stage [lindex $stages 0]
+            error "$cell stage [dict get $stage index] ($net): drives net $net, which no stage reads and no pin carries"
+        }
+    }
+
+    # pins named by the other keys
+    foreach name [concat [Names [dict get $description legal]] [PinValues $description latch] \
+            [PinValues $description three_state]] {
+        if {![dict exists $pins $name]} {
+            error "$cell: '$name' in legal, latch or three_state is not a pin"
+        }
+    }
+}
+
+proc geral::network::StageOptions {stage} {
+    variable options
+    set given [dict get $stage options]
+    if {[catch {dict size $given}]} {
+        error "options '$given' are not key and value pairs"
+    }
+    set allowed [dict get $options [dict get $stage kind]]
+    foreach key [dict keys $given] {
+        if {$key ni $allowed} {
+            error "unknown option '$key' for a [dict get $stage kind] stage (takes [join $allowed {, }])"
+        }
+    }
+    foreach key [Twice $given] {
+        error "option '$key' is given twice"
+    }
+    foreach key {wn wp ln lp} {
+        if {[dict exists $given $key] && ![string is double -strict [dict get $given $key]]} {
+            error "$key '[dict get $given $key]' is not a number"
+        }
+    }
+    if {[dict exists $given stacks] && [dict get $given stacks] ni {shared separate}} {
+        error "stacks '[dict get $given stacks]' is neither shared nor separate"
+    }
+    if {[dict exists $given size]} {
+        set size [dict get $given size]
+        if {$size ne "min" && !([string is double -strict $size] && $size > 0)} {
+            error "size '$size' is neither a drive nor min"
+        }
+    }
+}
+
+# Keys that a key and value list gives more than once
+proc geral::network::Twice {pairs} {
+    set seen {}
+    set twice {}
+    foreach {key value} $pairs {
+        if {$key in $seen && $key ni $twice} {
+            lappend twice $key
+        }
+        lappend seen $key
+    }
+    return $twice
+}
+
+# Names in a legal expression such as {WE ^ WEB (RE ^ REB)}
+proc geral::network::Names {text} {
+    return [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
+}
+
+proc geral::network::PinValues {description key} {
+    variable fields
+    set value [dict get $description $key]
+    if {[catch {dict size $value}]} {
+        error "[dict get $description name]: $key '$value' is not key and value pairs"
+    }
+    foreach field [dict keys $value] {
+        if {$field ni [dict get $fields $key]} {
+            error "[dict get $description name]: $key has an unknown field '$field' (takes [join [dict get $fields $key] {, }])"
+        }
+    }
+    foreach field [Twice $value] {
+        error "[dict get $description name]: $key names $field twice"
+    }
+    set names {}
+    dict for {field name} $value {
+        lappend names $name
+    }
+    return $names
 }
 
 proc geral::network::stage_inputs {stage} {
@@ -286,70 +431,113 @@ proc geral::network::Option {options key} {
     return [dict get $options $key]
 }
 
-# DEVICES
-# One dict per finger: id, strip (n or p), gate, a, b, w, l, stage.
-# A three-state stack of several fingers is built as that many separate
-# stacks, so no finger shares its middle node with another.
+# NETWORKS
+# The n and p trees of a stage, each {tree top bottom}. A three-state is a
+# stack with the enable at the output, mirrored on the two strips; a
+# transmission gate is one device each. A tie has none.
 
-proc geral::network::devices {description} {
+proc geral::network::networks {stage} {
+    set out [dict get $stage net]
+    set options [dict get $stage options]
+    switch -- [dict get $stage kind] {
+        static {
+            set tree [parse [dict get $options pulldown]]
+            return [dict create n [list $tree $out VGND] p [list [dual $tree] $out VPWR]]
+        }
+        tristate {
+            set data [list leaf [dict get $options data]]
+            return [dict create \
+                n [list [list series [list [list leaf [dict get $options enable]] $data]] $out VGND] \
+                p [list [list series [list [list leaf [dict get $options enable_bar]] $data]] $out VPWR]]
+        }
+        tgate {
+            set input [dict get $options input]
+            return [dict create \
+                n [list [list leaf [dict get $options select]] $out $input] \
+                p [list [list leaf [dict get $options select_bar]] $out $input]]
+        }
+        tie {
+            return {}
+        }
+    }
+}
+
+# Gate nets that a tie stage joins to a rail, as a dict net -> rail
+proc geral::network::ties {description} {
+    set ties [dict create]
+    foreach stage [dict get $description stages] {
+        if {[dict get $stage kind] eq "tie"} {
+            dict set ties [dict get $stage net] [dict get $stage options rail]
+        }
+    }
+    return $ties
+}
+
+# DEVICES
+# One dict per finger: id, strip (n or p), gate, a, b, w, l, stage. The
+# fingers of one device are parallel edges between the same two nodes, so
+# a folded stack shares its middle node unless its stage asks for separate
+# stacks. A tied gate net takes its rail's
+# name. The trees of static stages may be replaced by permuted ones, given
+# as a dict {index {n TREE p TREE}}.
+
+proc geral::network::devices {description {variants {}}} {
     set cell [dict get $description name]
     set devices {}
     foreach stage [dict get $description stages] {
         set where "$cell stage [dict get $stage index] ([dict get $stage net])"
-        if {[catch {StageDevices $description $stage} stageDevices]} {
+        if {[catch {StageDevices $description $stage $variants} stageDevices]} {
             error "$where: $stageDevices"
         }
         lappend devices {*}$stageDevices
     }
-    return $devices
+    set ties [ties $description]
+    return [lmap device $devices {
+        if {[dict exists $ties [dict get $device gate]]} {
+            dict set device gate [dict get $ties [dict get $device gate]]
+        }
+        set device
+    }]
 }
 
-proc geral::network::StageDevices {description stage} {
-    set out [dict get $stage net]
+proc geral::network::StageDevices {description stage variants} {
     set options [dict get $stage options]
-    set tag s[dict get $stage index]
+    set index [dict get $stage index]
+    set tag s$index
     set size [dict get $description drive]
     if {[dict exists $options size]} {
         set size [dict get $options size]
     }
     set devices {}
-    switch -- [dict get $stage kind] {
-        static {
-            set tree [parse [dict get $options pulldown]]
-            foreach strip {n p} top [list $out $out] bottom {VGND VPWR} network [list $tree [dual $tree]] {
-                set widths [geral::sizing::widths $network $strip $size $options]
-                set length [geral::sizing::length $strip $options]
-                foreach edge [graph $network $top $bottom $tag$strip] width $widths {
-                    lappend devices {*}[Fingers $edge $strip $width $length $tag]
+    dict for {strip network} [networks $stage] {
+        lassign $network tree top bottom
+        if {[dict exists $variants $index $strip]} {
+            set tree [dict get $variants $index $strip]
+        }
+        set widths [geral::sizing::widths $tree $strip $size $options]
+        set length [geral::sizing::length $strip $options]
+
+        # Separate stacks repeat the whole network once for each finger,
+        # each copy with inner nodes of its own, so every device of the
+        # strip must split into the same number of fingers
+        if {[dict exists $options stacks] && [dict get $options stacks] eq "separate"} {
+            set splits [lmap width $widths {geral::sizing::fingers $width $strip}]
+            set count [lindex $splits 0 0]
+            foreach split $splits {
+                if {[lindex $split 0] != $count} {
+                    error "separate stacks need one finger count on the $strip strip,\
+                        not [join [lsort -unique [lmap split $splits {lindex $split 0}]] { and }]"
                 }
             }
-        }
-        tristate {
-            set data [dict get $options data]
-            foreach strip {n p} rail {VGND VPWR} enable [list [dict get $options enable] [dict get $options enable_bar]] {
-                set tree [list series [list [list leaf $enable] [list leaf $data]]]
-                set widths [geral::sizing::widths $tree $strip $size $options]
-                set length [geral::sizing::length $strip $options]
-                set split [geral::sizing::fingers [lindex $widths 0] $strip]
-                lassign $split count width
-                for {set copy 1} {$copy <= $count} {incr copy} {
-                    foreach edge [graph $tree $out $rail $tag$strip${copy}_] {
-                        lappend devices [dict merge $edge [dict create strip $strip w $width l $length stage $tag]]
-                    }
+            for {set copy 1} {$copy <= $count} {incr copy} {
+                foreach edge [graph $tree $top $bottom $tag$strip${copy}_] split $splits {
+                    lappend devices [dict merge $edge [dict create strip $strip w [lindex $split 1] l $length stage $tag]]
                 }
             }
+            continue
         }
-        tgate {
-            set input [dict get $options input]
-            foreach strip {n p} gate [list [dict get $options select] [dict get $options select_bar]] {
-                set width [lindex [geral::sizing::widths [list leaf $gate] $strip $size $options] 0]
-                set length [geral::sizing::length $strip $options]
-                set edge [dict create id $tag${strip}1 gate $gate a $out b $input]
-                lappend devices {*}[Fingers $edge $strip $width $length $tag]
-            }
-        }
-        tie {
-            error "tie stages are not drawn by this release"
+        foreach edge [graph $tree $top $bottom $tag$strip] width $widths {
+            lappend devices {*}[Fingers $edge $strip $width $length $tag]
         }
     }
     return $devices

@@ -65,7 +65,6 @@ inverter test_lp_020 {lp 0.20}
 inverter test_lp_014 {lp 0.14}
 inverter test_lp_021 {lp 0.21}
 inverter test_ln_021 {ln 0.21}
-inverter test_lp_garbled {lp 0.1x}
 
 # EQUIVALENT INVERTER
 # W = drive x Wref x N, with Wref 0.42 um (n) and 0.86 um (p), N the series
@@ -113,6 +112,12 @@ test sizing-1.8 {an n width of 0.66 um is refused, naming the split} -body {
     strip_fingers test_n_066 n
 } -returnCodes error -result {test_n_066 stage 1 (Y): width 0.66 um has no legal split: 2 n fingers of at most 0.65 um would be 0.33 um, below the kit's minimum of 0.42 um}
 
+# 0.70 um is a legal width, but one finger is over 0.65 um and two would
+# be 0.35 um each
+test sizing-1.10 {an n width of 0.70 um is refused, naming why no split is legal} -body {
+    geral::sizing::fingers 0.70 n
+} -returnCodes error -result {width 0.70 um has no legal split: 2 n fingers of at most 0.65 um would be 0.35 um, below the kit's minimum of 0.42 um}
+
 test sizing-1.9 {a width that is not a number is refused} -body {
     geral::sizing::fingers 0.8x p
 } -returnCodes error -result {width '0.8x' is not a number}
@@ -145,8 +150,8 @@ test sizing-2.6 {ln 0.21 is refused with the stage named} -body {
 } -returnCodes error -result {test_ln_021 stage 1 (Y): ln '0.21' is outside 0.15 to 0.20 um}
 
 test sizing-2.7 {a garbled lp is refused with the stage named} -body {
-    geral::network::devices $::geral::cells(test_lp_garbled)
-} -returnCodes error -result {test_lp_garbled stage 1 (Y): lp '0.1x' is outside 0.15 to 0.20 um}
+    inverter test_lp_garbled {lp 0.1x}
+} -returnCodes error -result {test_lp_garbled stage 1 (Y): lp '0.1x' is not a number}
 
 # KIT MINIMUM
 test sizing-3.1 {a width below 0.42 um names the cell and the stage} -body {
