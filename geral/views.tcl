@@ -1,67 +1,96 @@
 namespace eval geral::views {
     variable attempt_limit 240     ;# plans routed for one cell, over all strip orders
-    variable riser_limit 6         ;# risers added to one strip order
+    variable round_limit 12        ;# rounds of straps and risers added to one strip order
 }
 
 # LAYOUT
-# Strip orders are tried best first. Where a net cannot be routed, a riser
-# of the net that failed in the last net order (or, where it has no room,
-# of another net that failed) is added beside one of its pads or contacts,
-# and the order is routed again. Each strip order stops at its
-# first routed plan, and the narrowest plan over all orders is kept. An
-# order whose plan is already no narrower than the best is passed over,
-# because a riser only widens it.
+# Strip orders are routed best first, in rounds. In each round every open
+# order is routed once. Where a net cannot be routed, the next round gives
+# that net the first claim on the strap track, or where it has it already,
+# a riser of that net (or, where it has no room, of another net that
+# failed) beside one of its pads or contacts. An order
+# closes at its first routed plan, when it has no riser left to add, or
+# when its plan is no narrower than the best, because a riser only widens
+# it. The narrowest routed plan is kept. Attempts are counted over all
+# orders and rounds and stop at the attempt limit.
 
 proc geral::views::layout {name} {
     variable attempt_limit
-    variable riser_limit
+    variable round_limit
     set description $::geral::cells($name)
-    set candidates [geral::place::candidates $description]
+    set open {}
+    foreach candidate [geral::euler::search $description] {
+        lappend open [dict create candidate $candidate extra {}]
+    }
     set attempts 0
-    set failure {}
+    set failed [dict create]
+    set refusal {}
     set best {}
-    foreach candidate $candidates {
-        set extra {}
-        while {$attempts < $attempt_limit} {
-            incr attempts
-            if {[catch {geral::place::plan $description $candidate $extra} plan]} {
-                set failure [list {} $plan]
+    for {set round 0} {$round <= $round_limit && $open ne {} && $attempts < $attempt_limit} {incr round} {
+        set next {}
+        foreach entry $open {
+            if {$attempts >= $attempt_limit} {
                 break
             }
+            incr attempts
+            set extra [dict get $entry extra]
+            if {[catch {geral::place::plan $description [dict get $entry candidate] $extra} plan]} {
+                set refusal $plan
+                continue
+            }
             if {$best ne {} && [dict get $plan sites] >= [dict get $best plan sites]} {
-                break
+                continue
             }
             set routed [geral::route::wires $plan]
             if {![dict exists $routed failed]} {
                 if {[catch {Checked $name $plan [dict get $routed shapes] $attempts} result]} {
-                    set failure [list {} $result]
+                    set refusal $result
                 } else {
+                    if {$best eq {}} {
+                        set first $attempts
+                    }
                     set best $result
                 }
-                break
+                continue
             }
-            set net [dict get $routed failed]
-            set failure [list $net "could not be routed"]
-            set options [RiserOptions $plan $net]
+            dict incr failed [dict get $routed failed]
+
+            # the failed net first takes the strap track, then risers
+            if {[list prefer [dict get $routed failed]] ni $extra} {
+                lappend next [dict set entry extra [linsert $extra end [list prefer [dict get $routed failed]]]]
+                continue
+            }
+            set options [RiserOptions $plan [dict get $routed failed]]
             foreach {other times} [lsort -integer -decreasing -stride 2 -index 1 [dict get $routed failures]] {
                 if {$options eq {}} {
                     set options [RiserOptions $plan $other]
                 }
             }
-            if {[llength $extra] >= $riser_limit || $options eq {}} {
-                break
+            if {$options ne {}} {
+                lappend next [dict set entry extra [linsert $extra end [lindex $options 0]]]
             }
-            lappend extra [lindex $options 0]
         }
-        if {$attempts >= $attempt_limit} {
-            break
-        }
+        set open $next
     }
     if {$best eq {}} {
-        error "$name: no plan routed in $attempts attempts; last, net [lindex $failure 0] [lindex $failure 1]"
+        error "$name: no plan routed in $attempts attempts; [Failures $failed $refusal]"
     }
     dict set best attempts $attempts
+    dict set best first $first
     return $best
+}
+
+# The nets that failed most often, or the last refusal where none did
+proc geral::views::Failures {failed refusal} {
+    if {[dict size $failed] == 0} {
+        return "no net was routed because: $refusal"
+    }
+    set ranked [lsort -integer -decreasing -stride 2 -index 1 $failed]
+    set words {}
+    foreach {net times} [lrange $ranked 0 5] {
+        lappend words "$net ($times)"
+    }
+    return "nets that could not be routed, with their failures: [join $words {, }]"
 }
 
 # Slots for one more riser of a net: beside its pads, then at its contacts
@@ -142,8 +171,9 @@ proc geral::views::Checked {name plan metal attempts} {
 
 # BUILD
 # Draws one cell from its layout and writes its views under the given
-# folder. The views are written to a scratch folder and moved into place
-# together, so a failed step leaves none of them.
+# folder. The four views are written to a scratch folder and all of them
+# or none are moved into place, so a failed step leaves the earlier views
+# as they were.
 
 proc geral::views::build {name folder} {
     set description $::geral::cells($name)
@@ -171,7 +201,7 @@ proc geral::views::build {name folder} {
     geral::route::pins $plan $description [dict get $layout crossings]
     Inside $name $plan
 
-    write $name $folder [summary $layout]
+    write $name $folder [summary $layout $description]
     return $layout
 }
 
@@ -200,8 +230,29 @@ proc geral::views::Inside {name plan} {
 }
 
 # The figures of a layout that tests and notes read, as a Tcl dict
-proc geral::views::summary {layout} {
+proc geral::views::summary {layout description} {
     set plan [dict get $layout plan]
+    set orders [dict create]
+    foreach strip {n p} {
+        set order {}
+        foreach column [dict get $plan columns] {
+            set label [dict get $column $strip]
+            if {$label eq "gap"} {
+                if {[lindex $order end] ne "|"} {
+                    lappend order |
+                }
+            } elseif {$label ne "none"} {
+                lappend order $label
+            }
+        }
+        dict set orders $strip $order
+    }
+
+    # where both strips take one order, whether the check accepts it
+    set common {}
+    if {[dict get $orders n] eq [dict get $orders p] && "|" ni [dict get $orders n]} {
+        set common [geral::euler::check $description [dict get $orders n]]
+    }
     set columns 0
     foreach column [dict get $plan columns] {
         if {[dict get $column n] ni {none gap} || [dict get $column p] ni {none gap}} {
@@ -217,40 +268,91 @@ proc geral::views::summary {layout} {
     return [dict create sites [dict get $plan sites] width [dict get $plan width] columns $columns \
         risers [llength [dict get $plan risers]] met1_shapes $metal free_tracks [dict get $layout tracks] \
         crossings [dict get $layout crossings] over_pins [dict get $layout over_pins] \
-        attempts [dict get $layout attempts]]
+        attempts [dict get $layout attempts] first [dict get $layout first] order_n [dict get $orders n] order_p [dict get $orders p] \
+        common $common]
 }
 
 proc geral::views::write {name folder summary} {
     set folder [file normalize $folder]
     set scratch [file join $folder .views.$name]
-    file delete -force $scratch
-    foreach sub {mag gds lef layout} {
-        file mkdir [file join $scratch $sub]
-    }
-    set channel [open [file join $scratch layout $name.txt] w]
-    dict for {key value} $summary {
-        puts $channel [list $key $value]
-    }
-    close $channel
     set here [pwd]
-    magic::select top cell
-    cd [file join $scratch mag]
-    magic::save $name
-    cd $here
-    MaskHints [file join $scratch mag $name.mag]
-    magic::gds write [file join $scratch gds $name.gds]
-    magic::lef write [file join $scratch lef $name.lef]
-    foreach {sub ending} {mag mag gds gds lef lef layout txt} {
-        if {![file exists [file join $scratch $sub $name.$ending]]} {
-            file delete -force $scratch
-            error "$name: Magic wrote no $ending view"
-        }
-    }
-    foreach {sub ending} {mag mag gds gds lef lef layout txt} {
-        file mkdir [file join $folder $sub]
-        file rename -force [file join $scratch $sub $name.$ending] [file join $folder $sub $name.$ending]
-    }
     file delete -force $scratch
+    set failed [catch {
+        foreach sub {mag gds lef layout earlier} {
+            file mkdir [file join $scratch $sub]
+        }
+        set channel [open [file join $scratch layout $name.txt] w]
+        dict for {key value} $summary {
+            puts $channel [list $key $value]
+        }
+        close $channel
+        magic::select top cell
+        cd [file join $scratch mag]
+        magic::save $name
+        cd $here
+        MaskHints [file join $scratch mag $name.mag]
+        magic::gds write [file join $scratch gds $name.gds]
+        magic::lef write [file join $scratch lef $name.lef]
+        foreach {sub ending} {mag mag gds gds lef lef layout txt} {
+            if {![file isfile [file join $scratch $sub $name.$ending]]} {
+                error "$name: Magic wrote no $ending view"
+            }
+        }
+        Replace $name $folder $scratch
+    } message options]
+    cd $here
+    file delete -force $scratch
+    if {$failed} {
+        return -options $options $message
+    }
+}
+
+# The earlier views are moved aside into the scratch folder, then the new
+# ones are moved into place. On a failure the new ones are removed and the
+# earlier ones moved back. Anything other than a file where a view belongs
+# stops the write, because once moved aside it would go with the scratch
+# folder.
+proc geral::views::Replace {name folder scratch} {
+    set views {mag mag gds gds lef lef layout txt}
+    set earlier {}
+    set placed {}
+    set created {}
+    if {[catch {
+        foreach {sub ending} $views {
+            set target [file join $folder $sub $name.$ending]
+            if {![file exists $target]} {
+                continue
+            }
+            if {![file isfile $target]} {
+                error "cannot replace $target, which is not a file"
+            }
+            set aside [file join $scratch earlier $name.$ending]
+            file rename $target $aside
+            lappend earlier $aside $target
+        }
+
+        foreach {sub ending} $views {
+            set directory [file join $folder $sub]
+            if {![file isdirectory $directory]} {
+                file mkdir $directory
+                lappend created $directory
+            }
+            set target [file join $directory $name.$ending]
+            file rename [file join $scratch $sub $name.$ending] $target
+            lappend placed $target
+        }
+    } message options]} {
+        foreach target $placed {
+            catch {file delete $target}
+        }
+        foreach {aside target} $earlier {
+            catch {file rename -force $aside $target}
+        }
+        foreach directory [lreverse $created] {
+            catch {file delete $directory}
+        }
+        error "$name: $message" [dict get $options -errorinfo] [dict get $options -errorcode]
+    }
 }
 
 # Magic 8.3.629 saves mask-hint properties without their values, so the

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests lib project.tcl]
+source [file join $root tests lib mag.tcl]
 
 # Runs the Magic build of one cell and returns its exit code and output
 proc build_cell {name cellFolder outFolder} {
@@ -38,109 +39,89 @@ proc first_error {output} {
     return {}
 }
 
-# CELL BOUNDARY
-# Rects of a .mag on the drawing layers that lie outside its FIXED_BBOX, as
-# {layer x1 y1 x2 y2} in the file's 5 nm units. The rails are centred on the
-# bottom and top edges, so locali within 0.085 um of an edge, metal1 within
-# 0.24 um and the rail cuts (viali) within 0.085 um may cross them.
-set drawing_layers {nmos pmos ndiff pdiff ndiffc pdiffc poly polycont locali viali metal1}
-set other_layers {checkpaint nwell pwell labels properties end}
-set rail_reach {locali 17 viali 17 metal1 48}
-
-proc file_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+# EARLIER VIEWS
+# Known text in place of the given views of a cell, as an earlier build
+# would have left them in an out folder
+proc earlier_views {folder name {subs {mag gds lef layout}}} {
+    foreach sub $subs {
+        set ending [dict get {mag mag gds gds lef lef layout txt} $sub]
+        file mkdir [file join $folder $sub]
+        set channel [open [file join $folder $sub $name.$ending] wb]
+        puts $channel "earlier $sub view of $name"
+        close $channel
+    }
 }
 
-proc mag_outside {path} {
-    return [mag_outside_text [file_text $path] $path]
-}
-
-proc mag_outside_text {text path} {
-    global drawing_layers other_layers rail_reach
-    if {![regexp -line {^magscale 1 2$} $text]} {
-        error "$path: magscale is not 1 2"
-    }
-    if {![regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $text -> width height]} {
-        error "$path: no FIXED_BBOX"
-    }
-    set layer {}
-    set outside {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            if {$layer ni $drawing_layers && $layer ni $other_layers} {
-                error "$path: unknown layer $layer"
-            }
+# Every path under a folder with the bytes of each file, to tell whether
+# anything changed or appeared
+proc tree_snapshot {folder} {
+    set snapshot {}
+    foreach path [folder_contents $folder] {
+        set full [file join $folder $path]
+        if {[file isdirectory $full]} {
+            lappend snapshot $path directory
             continue
         }
-        if {$layer ni $drawing_layers} {
-            continue
-        }
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            error "$path: garbled line under $layer: $line"
-        }
-        set inside [expr {$x1 >= 0 && $x2 <= $width && $y1 >= 0 && $y2 <= $height}]
-        if {!$inside && [dict exists $rail_reach $layer] && $x1 >= 0 && $x2 <= $width} {
-            set reach [dict get $rail_reach $layer]
-            foreach edge [list 0 $height] {
-                if {$y1 >= $edge - $reach && $y2 <= $edge + $reach} {
-                    set inside 1
-                }
-            }
-        }
-        if {!$inside} {
-            lappend outside [list $layer $x1 $y1 $x2 $y2]
-        }
+        set channel [open $full rb]
+        lappend snapshot $path [read $channel]
+        close $channel
     }
-    if {$layer ne "end"} {
-        error "$path: ends without << end >>"
-    }
-    return $outside
+    return $snapshot
 }
 
-proc lef_size {path} {
-    if {![regexp {\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [file_text $path] -> width height]} {
-        error "$path: no SIZE"
-    }
-    return [list $width $height]
+# The folders and files of a complete set of views
+proc view_files {name} {
+    return [list gds gds/$name.gds layout layout/$name.txt lef lef/$name.lef mag mag/$name.mag]
 }
 
 set cases [file join $root tests cases]
-set lef [file join $root lef]
 
 # BAD DESCRIPTIONS
+# The out folder holds earlier views of the cell, which must be left as
+# they were
 set index 0
 foreach {name pattern} {
-    geral_bad_kind       {geral_bad_kind stage 1 (Y): unknown stage kind*}
-    geral_bad_expression {geral_bad_expression stage 1 (Y): garbled expression*}
-    geral_bad_pin        {geral_bad_pin: pin B is never connected}
-    geral_bad_width      {geral_bad_width stage 1 (Y): width 0.3 um is below*}
+    geral_bad_kind         {geral_bad_kind stage 1 (Y): unknown stage kind*}
+    geral_bad_expression   {geral_bad_expression stage 1 (Y): garbled expression*}
+    geral_bad_pin          {geral_bad_pin: pin B is never connected}
+    geral_bad_width        {geral_bad_width stage 1 (Y): width 0.3 um is below*}
+    geral_bad_direction    {geral_bad_direction: pin Y has direction 'ouput', not input or output}
+    geral_bad_option       {geral_bad_option stage 1 (Y): unknown option 'sise' for a static stage*}
+    geral_bad_drivers      {geral_bad_drivers stage 2 (Y): a static stage shares net Y with 1 other stage(s)}
+    geral_bad_drives_input {geral_bad_drives_input stage 2 (B): drives input pin B}
+    geral_bad_legal        {geral_bad_legal: 'WEN' in legal, latch or three_state is not a pin}
 } {
     test describe-1.[incr index] "$name stops the build" -setup {
         set out [scratch_folder]
-        set before [folder_snapshot $lef]
+        earlier_views $out $name
+        set before [tree_snapshot $out]
     } -body {
         lassign [build_cell $name $cases $out] code output
-        list stopped [expr {$code != 0}] message [first_error $output] \
-            written [folder_contents $out] lef [expr {[folder_snapshot $lef] eq $before ? "unchanged" : "changed"}]
+        list stopped [expr {$code != 0}] message [first_error $output] written [folder_contents $out] \
+            views [expr {[tree_snapshot $out] eq $before ? "unchanged" : "changed"}]
     } -cleanup {
         file delete -force $out
-    } -match glob -result [list stopped 1 message $pattern written {} lef unchanged]
+    } -match glob -result [list stopped 1 message $pattern written [view_files $name] views unchanged]
 }
 
 # GOOD DESCRIPTION
-test describe-2.1 {geral_latbit_1 builds and writes its views} -setup {
+test describe-2.1 {geral_latbit_1 builds and replaces its earlier views} -setup {
     set out [scratch_folder]
-    set before [folder_snapshot $lef]
+    earlier_views $out geral_latbit_1
+    set before [tree_snapshot $out]
 } -body {
     lassign [build_cell geral_latbit_1 [file join $root cells] $out] code output
-    list exit $code written [folder_contents $out] \
-        lef [expr {[folder_snapshot $lef] eq $before ? "unchanged" : "changed"}]
+    set after [tree_snapshot $out]
+    set replaced {}
+    foreach {path text} $before {
+        if {$text ne "directory" && [dict exists $after $path] && [dict get $after $path] ni [list $text {}]} {
+            lappend replaced $path
+        }
+    }
+    list exit $code written [folder_contents $out] replaced $replaced
 } -cleanup {
     file delete -force $out
-} -result {exit 0 written {gds gds/geral_latbit_1.gds layout layout/geral_latbit_1.txt lef lef/geral_latbit_1.lef mag mag/geral_latbit_1.mag} lef unchanged}
+} -result {exit 0 written {gds gds/geral_latbit_1.gds layout layout/geral_latbit_1.txt lef lef/geral_latbit_1.lef mag mag/geral_latbit_1.mag} replaced {gds/geral_latbit_1.gds layout/geral_latbit_1.txt lef/geral_latbit_1.lef mag/geral_latbit_1.mag}}
 
 # BOUNDARY
 # geral_latbit_swapped is geral_latbit_1 with WE and WEB exchanged on the
@@ -193,6 +174,86 @@ foreach {what from to refusal} {
         mag_outside_text [string map [list $from $to] $edges] edges
     } -returnCodes error -result $refusal
 }
+
+# FAILED WRITE
+# A build that fails while it moves its views into place leaves the out
+# folder as it found it. In the first case a folder stands where the GDS
+# belongs. In the second a file stands where the layout folder belongs,
+# which stops the write after the new mag, gds and lef are in place.
+test describe-5.1 {a folder in place of the gds stops the build and keeps the earlier lef} -setup {
+    set out [scratch_folder]
+    earlier_views $out geral_latbit_1 lef
+    file mkdir [file join $out gds geral_latbit_1.gds]
+    set channel [open [file join $out gds geral_latbit_1.gds keep] w]
+    puts $channel "not a view"
+    close $channel
+    set before [tree_snapshot $out]
+} -body {
+    lassign [build_cell geral_latbit_1 [file join $root cells] $out] code output
+    list stopped [expr {$code != 0}] message [first_error $output] written [folder_contents $out] \
+        views [expr {[tree_snapshot $out] eq $before ? "unchanged" : "changed"}]
+} -cleanup {
+    file delete -force $out
+} -match glob -result {stopped 1 message {geral_latbit_1: cannot replace */gds/geral_latbit_1.gds, which is not a file} written {gds gds/geral_latbit_1.gds gds/geral_latbit_1.gds/keep lef lef/geral_latbit_1.lef} views unchanged}
+
+test describe-5.2 {a file in place of the layout folder puts back the earlier mag, gds and lef} -setup {
+    set out [scratch_folder]
+    earlier_views $out geral_latbit_1 {mag gds lef}
+    set channel [open [file join $out layout] w]
+    puts $channel "not a folder"
+    close $channel
+    set before [tree_snapshot $out]
+} -body {
+    lassign [build_cell geral_latbit_1 [file join $root cells] $out] code output
+    list stopped [expr {$code != 0}] message [first_error $output] written [folder_contents $out] \
+        views [expr {[tree_snapshot $out] eq $before ? "unchanged" : "changed"}]
+} -cleanup {
+    file delete -force $out
+} -match glob -result {stopped 1 message {geral_latbit_1: can't create directory "*/layout": file already exists} written {gds gds/geral_latbit_1.gds layout lef lef/geral_latbit_1.lef mag mag/geral_latbit_1.mag} views unchanged}
+
+# LECTURE EXAMPLE
+# The layout summary holds one key and value a line, as a Tcl list
+proc summary_file {path} {
+    set summary [dict create]
+    foreach line [split [file_text $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} length] || $length != 2} {
+            error "$path: garbled line: $line"
+        }
+        dict set summary {*}$line
+    }
+    return $summary
+}
+
+test describe-6.1 {geral_lecture_1 is drawn in one break-free order on both strips} -setup {
+    set out [scratch_folder]
+} -body {
+    lassign [build_cell geral_lecture_1 $cases $out] code output
+    if {$code != 0} {
+        return "exit $code: [first_error $output]"
+    }
+    set summary [summary_file [file join $out layout geral_lecture_1.txt]]
+    set n [dict get $summary order_n]
+    set p [dict get $summary order_p]
+    set faults {}
+    if {$n ne $p} {
+        lappend faults "n strip $n, p strip $p"
+    }
+    if {"|" in $n || "|" in $p} {
+        lappend faults "break in $n"
+    }
+    if {[lsort $n] ne {A B C D E}} {
+        lappend faults "n strip $n is not one column a gate"
+    }
+    if {[dict get $summary common] ne "1"} {
+        lappend faults "common is '[dict get $summary common]'"
+    }
+    return $faults
+} -cleanup {
+    file delete -force $out
+} -result {}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
