@@ -15,5 +15,5 @@ geral::cell geral_latrd_1 {
 
     # READ PORT
     # Its pfets are stacked under REB, so they keep L = 0.15 um
-    stage Z tristate {data q enable RE enable_bar REB}
+    stage Z tristate {data q enable RE enable_bar REB stacks separate}
 }

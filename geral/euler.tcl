@@ -1,12 +1,18 @@
 namespace eval geral::euler {
     variable trail_limit 4000      ;# complete trails kept from one search
+    variable walk_limit 1000       ;# trails walked for the list with one more break
     variable variant_limit 720     ;# series and parallel orders tried
+    variable candidate_limit 60    ;# strip orders handed to the router, best first
+    variable sequence_limit 24     ;# distinct gate sequences kept for each strip and list
+    variable arrange_limit 4       ;# pieces of one trail laid in every order
 }
 
 # TRAILS
 # Every edge is used once. A break starts a new diffusion piece, and the
 # search raises the number of breaks allowed until some trail completes.
 # A trail is a list of steps {id from to}, with {break} between pieces.
+# Fingers of one device are the same edge drawn again, so only the first
+# unused one is tried at each step.
 
 proc geral::euler::trails {edges {limit {}}} {
     variable trail_limit
@@ -69,6 +75,7 @@ proc geral::euler::Walk {edges node used trail breaksLeft foundVar countVar limi
         return
     }
     set moved 0
+    set tried [dict create]
     foreach edge $edges {
         set id [dict get $edge id]
         if {$id in $used} {
@@ -84,6 +91,11 @@ proc geral::euler::Walk {edges node used trail breaksLeft foundVar countVar limi
             continue
         }
         set moved 1
+        set key [list [dict get $edge gate] $a $b]
+        if {[dict exists $tried $key]} {
+            continue
+        }
+        dict set tried $key 1
         Walk $edges $next [linsert $used end $id] [linsert $trail end [list $id $node $next]] \
             $breaksLeft found count $limit
     }
@@ -142,28 +154,39 @@ proc geral::euler::labels {edges trail} {
 }
 
 # ORDER CHECK
-# Least breaks needed to walk every edge in the given order of gate labels,
-# or -1 where the order does not use every edge exactly once.
+# The trail with the least breaks that walks every edge in the given order
+# of gate labels, as {breaks trail}, or {} where the order does not use
+# every edge exactly once.
 
-proc geral::euler::order_breaks {edges order} {
+proc geral::euler::order_trail {edges order} {
     if {[llength $order] != [llength $edges]} {
-        return -1
+        return {}
     }
-    set best -1
-    OrderWalk $edges $order 0 "" {} 0 best
+    set best {}
+    OrderWalk $edges $order 0 {} {} {} 0 best
     return $best
 }
 
-proc geral::euler::OrderWalk {edges order position node used breaks bestVar} {
+proc geral::euler::order_breaks {edges order} {
+    set best [order_trail $edges $order]
+    if {$best eq {}} {
+        return -1
+    }
+    return [lindex $best 0]
+}
+
+proc geral::euler::OrderWalk {edges order position node used trail breaks bestVar} {
     upvar 1 $bestVar best
-    if {$best >= 0 && $breaks >= $best} {
+    if {$best ne {} && $breaks >= [lindex $best 0]} {
         return
     }
     if {$position == [llength $order]} {
-        set best $breaks
+        set best [list $breaks $trail]
         return
     }
     set label [lindex $order $position]
+    set next [expr {$position + 1}]
+    set tried [dict create]
     foreach edge $edges {
         set id [dict get $edge id]
         if {$id in $used || [dict get $edge gate] ne $label} {
@@ -171,22 +194,51 @@ proc geral::euler::OrderWalk {edges order position node used breaks bestVar} {
         }
         set a [dict get $edge a]
         set b [dict get $edge b]
+        if {[dict exists $tried [list $a $b]]} {
+            continue
+        }
+        dict set tried [list $a $b] 1
         set nextUsed [linsert $used end $id]
         if {$node eq $a} {
-            OrderWalk $edges $order [expr {$position + 1}] $b $nextUsed $breaks best
+            OrderWalk $edges $order $next $b $nextUsed [linsert $trail end [list $id $a $b]] $breaks best
         } elseif {$node eq $b} {
-            OrderWalk $edges $order [expr {$position + 1}] $a $nextUsed $breaks best
+            OrderWalk $edges $order $next $a $nextUsed [linsert $trail end [list $id $b $a]] $breaks best
         } else {
-            set cost [expr {$node eq "" ? $breaks : $breaks + 1}]
-            OrderWalk $edges $order [expr {$position + 1}] $b $nextUsed $cost best
-            OrderWalk $edges $order [expr {$position + 1}] $a $nextUsed $cost best
+            set cost $breaks
+            set base $trail
+            if {$node ne {}} {
+                incr cost
+                lappend base break
+            }
+            OrderWalk $edges $order $next $b $nextUsed [linsert $base end [list $id $a $b]] $cost best
+            OrderWalk $edges $order $next $a $nextUsed [linsert $base end [list $id $b $a]] $cost best
         }
     }
 }
 
-# COMMON PATH OF A STATIC GATE
+# An order of gate labels is accepted when some permutation of the series
+# and parallel groups of the static stages walks each strip in that order
+# without a break
+proc geral::euler::check {description order} {
+    foreach strip {n p} {
+        set accepted 0
+        foreach {variant edges} [strip_variants $description $strip] {
+            if {[order_breaks $edges $order] == 0} {
+                set accepted 1
+                break
+            }
+        }
+        if {!$accepted} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# VARIANTS
 # The children of each series and parallel group are permuted, which keeps
-# the function, and the pull-up is the dual of each permuted pull-down.
+# the function. Each strip is permuted on its own, because a series order
+# in one network does not fix the order in the other.
 
 proc geral::euler::variants {tree} {
     variable variant_limit
@@ -257,42 +309,508 @@ proc geral::euler::Permutations {items} {
     return $result
 }
 
-proc geral::euler::search {tree} {
-    set best {}
-    foreach variant [variants $tree] {
-        set down [geral::network::graph $variant Y VGND n]
-        set up [geral::network::graph [geral::network::dual $variant] Y VPWR p]
-        foreach trail [trails $down] {
-            set order [labels $down $trail]
-            if {"|" in $order} {
-                set order [lsearch -all -inline -not -exact $order |]
-            }
-            set breaksDown [order_breaks $down $order]
-            set breaksUp [order_breaks $up $order]
-            if {$breaksUp < 0} {
-                continue
-            }
-            set total [expr {$breaksDown + $breaksUp}]
-            if {$best eq {} || $total < [dict get $best breaks]} {
-                set best [dict create order $order breaks $total pulldown [geral::network::expression $variant]]
-            }
-            if {$total == 0} {
-                return $best
+# The distinct device graphs of one strip over the permutations of every
+# static stage, as a flat list of variant and edges. A variant is the dict
+# {index {strip tree}} that network::devices takes.
+proc geral::euler::strip_variants {description strip} {
+    variable variant_limit
+    set choices [list {}]
+    foreach stage [dict get $description stages] {
+        if {[dict get $stage kind] ne "static"} {
+            continue
+        }
+        lassign [dict get [geral::network::networks $stage] $strip] tree top bottom
+        set trees {}
+        set seen [dict create]
+        foreach variant [variants $tree] {
+            set signature [lsort [lmap edge [geral::network::graph $variant $top $bottom x] {
+                list [dict get $edge gate] [dict get $edge a] [dict get $edge b]
+            }]]
+            if {![dict exists $seen $signature]} {
+                dict set seen $signature 1
+                lappend trees $variant
             }
         }
+        set next {}
+        foreach choice $choices {
+            foreach variant $trees {
+                if {[llength $next] < $variant_limit} {
+                    lappend next [dict set choice [dict get $stage index] $strip $variant]
+                }
+            }
+        }
+        set choices $next
     }
-    return $best
+    set result {}
+    foreach choice $choices {
+        set edges [lsearch -all -inline -index 1 -exact \
+            [lmap device [geral::network::devices $description $choice] {list $device [dict get $device strip]}] $strip]
+        lappend result $choice [lmap pair $edges {lindex $pair 0}]
+    }
+    return $result
 }
 
-proc geral::euler::check {tree order} {
-    foreach variant [variants $tree] {
-        set down [geral::network::graph $variant Y VGND n]
-        set up [geral::network::graph [geral::network::dual $variant] Y VPWR p]
-        if {[order_breaks $down $order] == 0 && [order_breaks $up $order] == 0} {
-            return 1
+# STRIP ORDERS
+# Trails of each strip are taken over every variant, in every arrangement
+# of their pieces, then paired and aligned into columns. Where a strip's
+# trail has a gate sequence that the other strip can walk as it stands,
+# that common path is paired as well. Pairs with one more break in each
+# strip are ranked on a second list, because a break can free the wiring.
+# The best of each list are kept.
+
+proc geral::euler::search {description} {
+    variable candidate_limit
+    variable sequence_limit
+    variable walk_limit
+    variable aligned [dict create]
+    set cell [dict get $description name]
+    set pins [dict keys [dict get $description pins]]
+    set strips [dict create]
+    foreach strip {n p} {
+        set pool {}
+        set least {}
+        foreach {variant edges} [strip_variants $description $strip] {
+            set found [trails $edges]
+            if {$found eq {}} {
+                continue
+            }
+            set count [breaks [lindex $found 0]]
+            if {$least eq {} || $count < $least} {
+                set least $count
+            }
+            lappend pool [list $count $edges $found]
+        }
+        if {$pool eq {}} {
+            error "$cell: no trail covers the $strip strip"
+        }
+        set fewest [dict create]
+        set more [dict create]
+        set cut [dict create]
+        foreach entry $pool {
+            lassign $entry count edges found
+            if {$count != $least} {
+                continue
+            }
+            foreach trail [trails_with $edges [expr {$least + 1}] $walk_limit] {
+                Keep more $edges $trail
+            }
+            foreach trail $found {
+                foreach arranged [arrangements $trail] {
+                    Keep fewest $edges $arranged
+                }
+                if {[dict size $cut] >= $sequence_limit} {
+                    continue
+                }
+                foreach split [splits $trail] {
+                    foreach arranged [arrangements $split] {
+                        Keep cut $edges $arranged
+                    }
+                }
+            }
+        }
+        dict set strips $strip least $least
+        dict set strips $strip variants [lmap entry $pool {lindex $entry 1}]
+        dict set strips $strip 0 [dict values $fewest]
+        dict set strips $strip 1 [dict values $more]
+        dict set strips $strip cut [dict values $cut]
+    }
+
+    # walked trails with one more break pair among themselves, and so do
+    # cut trails, which keeps the pairs to a few thousand
+    set lists {}
+    foreach extra {0 1} {
+        set entries {}
+        set groups [list [dict get $strips n $extra] [dict get $strips p $extra]]
+        if {$extra} {
+            lappend groups [dict get $strips n cut] [dict get $strips p cut]
+        }
+        foreach {nGroup pGroup} $groups {
+            foreach nEntry $nGroup {
+                foreach pEntry $pGroup {
+                    lappend entries {*}[Candidates $nEntry $pEntry $pins]
+                }
+            }
+        }
+        # common paths
+        foreach {from to} {n p p n} {
+            foreach entry [dict get $strips $from $extra] {
+                lassign $entry edges trail
+                set order [lsearch -all -inline -not -exact [labels $edges $trail] |]
+                foreach other [dict get $strips $to variants] {
+                    set found [order_trail $other $order]
+                    if {$found ne {} && [lindex $found 0] <= [dict get $strips $to least] + $extra} {
+                        set pair [dict create $from $entry $to [list $other [lindex $found 1]]]
+                        lappend entries {*}[Candidates [dict get $pair n] [dict get $pair p] $pins]
+                        break
+                    }
+                }
+            }
+        }
+        lappend lists [select $entries [expr {$candidate_limit / 2}]]
+    }
+
+    set result {}
+    set seen [dict create]
+    foreach first [lindex $lists 0] second [lindex $lists 1] {
+        foreach entry [list $first $second] {
+            if {$entry eq {}} {
+                continue
+            }
+            set key [list [Signature {*}[dict get $entry n]] [Signature {*}[dict get $entry p]] \
+                [dict get $entry columns]]
+            if {[dict exists $seen $key]} {
+                continue
+            }
+            dict set seen $key 1
+            lappend result [dict create breaks [dict get $entry breaks] columns [dict get $entry columns] \
+                split [dict get $entry split] density [dict get $entry density] \
+                crossings [dict get $entry crossings] \
+                n [dict create edges [lindex [dict get $entry n] 0] trail [lindex [dict get $entry n] 1]] \
+                p [dict create edges [lindex [dict get $entry p] 0] trail [lindex [dict get $entry p] 1]]]
         }
     }
-    return 0
+    return [narrow_first $result]
+}
+
+# The kept orders are routed narrowest first, so that the first plan to
+# route bounds the rest; equal widths keep their rank
+proc geral::euler::narrow_first {entries} {
+    set keyed [lmap entry $entries {list [llength [dict get $entry columns]] $entry}]
+    return [lmap item [lsort -integer -index 0 $keyed] {lindex $item 1}]
+}
+
+# PIECES
+# The pieces of a trail may be laid in any order and either way round, and
+# a piece may be cut at any node, which costs one more break.
+
+proc geral::euler::pieces {trail} {
+    set pieces {}
+    set piece {}
+    foreach step $trail {
+        if {$step eq "break"} {
+            lappend pieces $piece
+            set piece {}
+        } else {
+            lappend piece $step
+        }
+    }
+    lappend pieces $piece
+    return $pieces
+}
+
+proc geral::euler::Joined {pieces} {
+    set trail {}
+    foreach piece $pieces {
+        if {$trail ne {}} {
+            lappend trail break
+        }
+        lappend trail {*}$piece
+    }
+    return $trail
+}
+
+proc geral::euler::Reversed {piece} {
+    set steps {}
+    foreach step [lreverse $piece] {
+        lassign $step id from to
+        lappend steps [list $id $to $from]
+    }
+    return $steps
+}
+
+# Every order and turn of the pieces, for up to arrange_limit pieces
+proc geral::euler::arrangements {trail} {
+    variable arrange_limit
+    set pieces [pieces $trail]
+    if {[llength $pieces] > $arrange_limit} {
+        return [list $trail]
+    }
+    set result {}
+    foreach order [Permutations [Indices [llength $pieces]]] {
+        set partial [list {}]
+        foreach index $order {
+            set piece [lindex $pieces $index]
+            set next {}
+            foreach prefix $partial {
+                lappend next [linsert $prefix end $piece] [linsert $prefix end [Reversed $piece]]
+            }
+            set partial $next
+        }
+        foreach arranged $partial {
+            lappend result [Joined $arranged]
+        }
+    }
+    return $result
+}
+
+# The trail cut once at each node inside a piece
+proc geral::euler::splits {trail} {
+    set pieces [pieces $trail]
+    set result {}
+    for {set index 0} {$index < [llength $pieces]} {incr index} {
+        set piece [lindex $pieces $index]
+        for {set cut 1} {$cut < [llength $piece]} {incr cut} {
+            set parts [list [lrange $piece 0 [expr {$cut - 1}]] [lrange $piece $cut end]]
+            lappend result [Joined [lreplace $pieces $index $index {*}$parts]]
+        }
+    }
+    return $result
+}
+
+# The pair aligned freely, and where the trails have breaks, aligned
+# strictly as well
+proc geral::euler::Candidates {nEntry pEntry {pins {}}} {
+    set result [list [Candidate $nEntry $pEntry $pins]]
+    if {[breaks [lindex $nEntry 1]] > 0 && [breaks [lindex $pEntry 1]] > 0} {
+        set strict [Candidate $nEntry $pEntry $pins 1]
+        if {[dict get $strict columns] ne [dict get [lindex $result 0] columns]} {
+            lappend result $strict
+        }
+    }
+    return $result
+}
+
+proc geral::euler::Candidate {nEntry pEntry {pins {}} {strict 0}} {
+    lassign $nEntry nEdges nTrail
+    lassign $pEntry pEdges pTrail
+    set columns [align [labels $nEdges $nTrail] [labels $pEdges $pTrail] $strict]
+    return [dict create breaks [expr {[breaks $nTrail] + [breaks $pTrail]}] columns $columns \
+        split [split_pads $columns] density [density $columns $nTrail $pTrail] \
+        crossings [expr {[crossings $columns $nTrail $pTrail] + [cuts $columns $nTrail $pTrail $pins]}] \
+        n $nEntry p $pEntry]
+}
+
+# Best first: fewest gate nets split over more than one run of columns,
+# because each run is a pad of its own joined in met1, then the fewest
+# nets over one place, then fewest columns
+proc geral::euler::rank {entries} {
+    set keyed [lmap entry $entries {
+        list [dict get $entry crossings] [expr {[dict get $entry split] + [dict get $entry density]}] \
+            [llength [dict get $entry columns]] $entry
+    }]
+    set sorted [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 $keyed]]]
+    return [lmap item $sorted {lindex $item 3}]
+}
+
+# Pairs of nets that meet both strips in opposite orders, each pair of
+# which must cross in met1. A net is placed at its first region on each strip.
+proc geral::euler::crossings {columns nTrail pTrail} {
+    set first [dict create]
+    foreach strip {n p} trail [list $nTrail $pTrail] slot {0 1} {
+        set at [RegionPlaces $columns $trail $slot]
+        foreach {net x} $at {
+            if {$net ni {VGND VPWR} && ![dict exists $first $net $strip]} {
+                dict set first $net $strip $x
+            }
+        }
+    }
+    set nets [dict keys [dict filter $first script {net places} {expr {[dict size $places] == 2}}]]
+    set count 0
+    foreach a $nets {
+        foreach b $nets {
+            if {$a ne $b && [dict get $first $a n] < [dict get $first $b n]
+                    && [dict get $first $a p] > [dict get $first $b p]} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+# Nets that must pass a pin's riser: a pin whose diffusion regions all lie
+# at one place on both strips is a riser from strip to strip there, and
+# every other net that spans that place has to cross it
+proc geral::euler::cuts {columns nTrail pTrail pins} {
+    set places [Places $columns $nTrail $pTrail]
+    set regions [dict create]
+    foreach trail [list $nTrail $pTrail] slot {0 1} {
+        foreach {net x} [RegionPlaces $columns $trail $slot] {
+            dict lappend regions $net $x
+        }
+    }
+    set count 0
+    foreach pin $pins {
+        if {![dict exists $regions $pin]} {
+            continue
+        }
+        set at [lsort -unique -real [dict get $regions $pin]]
+        if {[llength $at] != 1} {
+            continue
+        }
+        dict for {net list} $places {
+            if {$net in [list $pin VGND VPWR]} {
+                continue
+            }
+            if {[tcl::mathfunc::min {*}$list] < $at && $at < [tcl::mathfunc::max {*}$list]} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+# Places of every net: its regions on both strips and its gate columns
+proc geral::euler::Places {columns nTrail pTrail} {
+    set places [dict create]
+    foreach trail [list $nTrail $pTrail] slot {0 1} {
+        foreach {net x} [RegionPlaces $columns $trail $slot] {
+            dict lappend places $net $x
+        }
+    }
+    set index 0
+    foreach column $columns {
+        set net [column_net $column]
+        if {$net ne {}} {
+            dict lappend places $net $index
+        }
+        incr index
+    }
+    return $places
+}
+
+# Nets and places of the regions of one strip, in trail order
+proc geral::euler::RegionPlaces {columns trail slot} {
+    set at {}
+    set index 0
+    foreach column $columns {
+        if {[lindex $column $slot 1] >= 0} {
+            lappend at $index
+        }
+        incr index
+    }
+    set places {}
+    foreach step [lsearch -all -inline -not -exact $trail break] x $at {
+        lassign $step id from to
+        lappend places $from [expr {$x - 0.5}] $to [expr {$x + 0.5}]
+    }
+    return $places
+}
+
+# The most signal nets whose spans along the cell cover one place. A net
+# spans its diffusion regions and its gate columns; a region lies half a
+# column past the gate before it.
+proc geral::euler::density {columns nTrail pTrail} {
+    set places [Places $columns $nTrail $pTrail]
+    set spans {}
+    dict for {net list} $places {
+        if {$net ni {VGND VPWR}} {
+            lappend spans [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+        }
+    }
+    set most 0
+    for {set x -0.5} {$x <= [llength $columns] - 0.5} {set x [expr {$x + 0.5}]} {
+        set count 0
+        foreach span $spans {
+            if {[lindex $span 0] <= $x && $x <= [lindex $span 1] && [lindex $span 0] < [lindex $span 1]} {
+                incr count
+            }
+        }
+        set most [expr {max($most, $count)}]
+    }
+    return $most
+}
+
+# No one key foretells which orders route, so the kept orders are taken in
+# turn from four rankings: the one above, narrowest first, fewest split
+# pads first, and fewest nets over one place first
+proc geral::euler::select {entries count} {
+    set rankings [list [rank $entries]]
+    foreach keys {
+        {columns crossings other}
+        {split crossings columns}
+        {load columns split}
+    } {
+        set keyed [lmap entry $entries {
+            set values {}
+            foreach key $keys {
+                switch -- $key {
+                    columns {lappend values [llength [dict get $entry columns]]}
+                    crossings {lappend values [dict get $entry crossings]}
+                    split {lappend values [dict get $entry split]}
+                    other {lappend values [expr {[dict get $entry split] + [dict get $entry density]}]}
+                    load {lappend values [expr {[dict get $entry crossings] + [dict get $entry density]}]}
+                }
+            }
+            list {*}$values $entry
+        }]
+        foreach index {2 1 0} {
+            set keyed [lsort -integer -index $index $keyed]
+        }
+        lappend rankings [lmap item $keyed {lindex $item 3}]
+    }
+    set kept {}
+    set seen [dict create]
+    for {set place 0} {$place < [llength $entries] && [llength $kept] < $count} {incr place} {
+        foreach ranking $rankings {
+            set entry [lindex $ranking $place]
+            set key [list [Signature {*}[dict get $entry n]] [Signature {*}[dict get $entry p]] \
+                [dict get $entry columns]]
+            if {[llength $kept] < $count && ![dict exists $seen $key]} {
+                dict set seen $key 1
+                lappend kept $entry
+            }
+        }
+    }
+    return $kept
+}
+
+# Runs of adjacent columns of one gate net, past the first run of each net
+proc geral::euler::split_pads {columns} {
+    set runs [dict create]
+    set previous {}
+    foreach column $columns {
+        set net [column_net $column]
+        if {$net ne {} && $net ne $previous} {
+            dict incr runs $net
+        }
+        set previous $net
+    }
+    set extra 0
+    dict for {net count} $runs {
+        incr extra [expr {$count - 1}]
+    }
+    return $extra
+}
+
+proc geral::euler::column_net {column} {
+    foreach slot $column {
+        set label [lindex $slot 0]
+        if {$label ni {none gap}} {
+            return $label
+        }
+    }
+    return {}
+}
+
+# Adds a trail to a dict of trails that differ in their gate sequence,
+# up to the sequence limit
+proc geral::euler::Keep {keptVar edges trail} {
+    variable sequence_limit
+    upvar 1 $keptVar kept
+    if {[dict size $kept] >= $sequence_limit} {
+        return
+    }
+    set signature [Signature $edges $trail]
+    if {![dict exists $kept $signature]} {
+        dict set kept $signature [list $edges $trail]
+    }
+}
+
+proc geral::euler::Signature {edges trail} {
+    set gates [dict create]
+    foreach edge $edges {
+        dict set gates [dict get $edge id] [dict get $edge gate]
+    }
+    set text {}
+    foreach step $trail {
+        if {$step eq "break"} {
+            lappend text |
+        } else {
+            lassign $step id from to
+            lappend text $from [dict get $gates $id] $to
+        }
+    }
+    return $text
 }
 
 # STRIP ALIGNMENT
@@ -315,7 +833,18 @@ proc geral::euler::slots {sequence} {
     return $slots
 }
 
-proc geral::euler::align {nSequence pSequence} {
+proc geral::euler::align {nSequence pSequence {strict 0}} {
+    variable aligned
+    set key [list $strict $nSequence $pSequence]
+    if {[info exists aligned] && [dict exists $aligned $key]} {
+        return [dict get $aligned $key]
+    }
+    set columns [Align $nSequence $pSequence $strict]
+    dict set aligned $key $columns
+    return $columns
+}
+
+proc geral::euler::Align {nSequence pSequence strict} {
     set n [slots $nSequence]
     set p [slots $pSequence]
     set rows [llength $n]
@@ -329,7 +858,7 @@ proc geral::euler::align {nSequence pSequence} {
     for {set i 1} {$i <= $rows} {incr i} {
         for {set j 1} {$j <= $cols} {incr j} {
             set best [expr {min($cost([expr {$i - 1}],$j), $cost($i,[expr {$j - 1}])) + 1}]
-            if {[Pairs [lindex $n [expr {$i - 1}] 0] [lindex $p [expr {$j - 1}] 0]]} {
+            if {[Pairs [lindex $n [expr {$i - 1}] 0] [lindex $p [expr {$j - 1}] 0] $strict]} {
                 set best [expr {min($best, $cost([expr {$i - 1}],[expr {$j - 1}]) + 1)}]
             }
             set cost($i,$j) $best
@@ -342,7 +871,7 @@ proc geral::euler::align {nSequence pSequence} {
     set j $cols
     while {$i > 0 || $j > 0} {
         if {$i > 0 && $j > 0
-                && [Pairs [lindex $n [expr {$i - 1}] 0] [lindex $p [expr {$j - 1}] 0]]
+                && [Pairs [lindex $n [expr {$i - 1}] 0] [lindex $p [expr {$j - 1}] 0] $strict]
                 && $cost($i,$j) == $cost([expr {$i - 1}],[expr {$j - 1}]) + 1} {
             set columns [linsert $columns 0 [list [lindex $n [expr {$i - 1}]] [lindex $p [expr {$j - 1}]]]]
             incr i -1
@@ -358,9 +887,12 @@ proc geral::euler::align {nSequence pSequence} {
     return $columns
 }
 
-proc geral::euler::Pairs {nToken pToken} {
+# A gap may lie under a gate of the other strip, or with strict alignment
+# only under the other strip's gap, which keeps the pieces of the two
+# strips in step
+proc geral::euler::Pairs {nToken pToken {strict 0}} {
     if {$nToken eq "gap" || $pToken eq "gap"} {
-        return 1
+        return [expr {!$strict || $nToken eq $pToken}]
     }
     return [expr {$nToken eq $pToken}]
 }

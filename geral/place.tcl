@@ -1,113 +1,5 @@
 namespace eval geral::place {
-    variable candidate_limit 60    ;# strip orders handed to the router, best first
-    variable sequence_limit 40     ;# distinct gate sequences kept for each strip
     variable snap_rounds 8         ;# times a pin is moved towards a track
-}
-
-# STRIP ORDERS
-# Each strip's devices form a multigraph on their diffusion nets. Trails of
-# both strips are paired and aligned into columns, and the pairs are ranked
-# by columns. Pairs with one more break in each strip are ranked apart and
-# taken in turn with the others, because a break can free the wiring.
-
-proc geral::place::candidates {description} {
-    variable candidate_limit
-    variable sequence_limit
-    set devices [geral::network::devices $description]
-    set strips {}
-    foreach strip {n p} {
-        set edges [lsearch -all -inline -index 1 -exact [Pairs $devices] $strip]
-        set edges [lmap pair $edges {lindex $pair 0}]
-        set least [geral::euler::trails $edges]
-        if {$least eq {}} {
-            error "[dict get $description name]: no trail covers the $strip strip"
-        }
-        set more [geral::euler::trails_with $edges [expr {[geral::euler::breaks [lindex $least 0]] + 1}]]
-        dict set strips $strip edges $edges
-        dict set strips $strip 0 [Distinct $edges $least]
-        dict set strips $strip 1 [Distinct $edges $more]
-    }
-
-    set lists {}
-    foreach extra {0 1} {
-        set ranked {}
-        set nEdges [dict get $strips n edges]
-        set pEdges [dict get $strips p edges]
-        foreach nTrail [dict get $strips n $extra] {
-            set nLabels [geral::euler::labels $nEdges $nTrail]
-            foreach pTrail [dict get $strips p $extra] {
-                set pLabels [geral::euler::labels $pEdges $pTrail]
-                set columns [geral::euler::align $nLabels $pLabels]
-                set breaks [expr {[geral::euler::breaks $nTrail] + [geral::euler::breaks $pTrail]}]
-                lappend ranked [list $breaks [llength $columns] $nTrail $pTrail $columns]
-            }
-        }
-        lappend lists [lrange [lsort -integer -index 1 $ranked] 0 [expr {$candidate_limit / 2 - 1}]]
-    }
-
-    set result {}
-    foreach first [lindex $lists 0] second [lindex $lists 1] {
-        foreach entry [list $first $second] {
-            if {$entry eq {}} {
-                continue
-            }
-            lassign $entry breaks count nTrail pTrail columns
-            lappend result [dict create breaks $breaks columns $columns \
-                n [dict create edges [dict get $strips n edges] trail $nTrail] \
-                p [dict create edges [dict get $strips p edges] trail $pTrail]]
-        }
-    }
-    return $result
-}
-
-# Trails that differ in their gate sequence, at most the sequence limit
-proc geral::place::Distinct {edges trails} {
-    variable sequence_limit
-    set seen [dict create]
-    set kept {}
-    foreach trail $trails {
-        set signature [Signature $edges $trail]
-        if {[dict exists $seen $signature]} {
-            continue
-        }
-        dict set seen $signature 1
-        lappend kept $trail
-        if {[llength $kept] >= $sequence_limit} {
-            break
-        }
-    }
-    return $kept
-}
-
-proc geral::place::Pairs {devices} {
-    return [lmap device $devices {list $device [dict get $device strip]}]
-}
-
-proc geral::place::Signature {edges trail} {
-    set gates [dict create]
-    foreach edge $edges {
-        dict set gates [dict get $edge id] [dict get $edge gate]
-    }
-    set text {}
-    foreach step $trail {
-        if {$step eq "break"} {
-            lappend text |
-        } else {
-            lassign $step id from to
-            lappend text $from [dict get $gates $id] $to
-        }
-    }
-    return $text
-}
-
-proc geral::place::ColumnNet {column} {
-    foreach slot $column {
-        set label [lindex $slot 0]
-        if {$label ni {none gap}} {
-            return $label
-        }
-    }
-    return {}
 }
 
 # PLAN
@@ -174,7 +66,7 @@ proc geral::place::plan {description candidate {extra {}}} {
     set pads {}
     set previous {}
     for {set index 0} {$index < $count} {incr index} {
-        set net [ColumnNet [lindex $columns $index]]
+        set net [geral::euler::column_net [lindex $columns $index]]
         if {$net eq {}} {
             set previous {}
             continue
@@ -192,6 +84,12 @@ proc geral::place::plan {description candidate {extra {}}} {
     set plan [dict create cell $cell height $geral::tech::height count $count columns $columns \
         devices $devices regions $regions pads $pads pins $pins]
     set plan [Risers $plan $extra]
+    set plan [Straps $plan [lmap entry $extra {
+        if {[lindex $entry 0] ne "prefer"} {
+            continue
+        }
+        lindex $entry 1
+    }]]
     set plan [Positions $plan]
     return $plan
 }
@@ -341,8 +239,80 @@ proc geral::place::Risers {plan extra} {
         lappend risers [dict create net $net slot $best]
     }
 
+    # An output met in several regions takes a riser at each of them, so it
+    # joins in li1 and the channel instead of along the strip rows
+    foreach net $nets {
+        if {![dict exists $plan pins $net] || [dict get $plan pins $net] ne "output"} {
+            continue
+        }
+        set regionsOf [lsearch -all -inline -exact -index 3 [lmap region $regions {
+            list $region [dict get $region contact] [dict get $region strip] [dict get $region net]
+        }] $net]
+        if {[llength $regionsOf] < 3} {
+            continue
+        }
+        foreach item $regionsOf {
+            lassign $item region contact
+            if {!$contact} {
+                continue
+            }
+            set slots [dict get $region slots]
+            set covered 0
+            foreach riser $risers {
+                if {[dict get $riser net] eq $net && [dict get $riser slot] in $slots} {
+                    set covered 1
+                }
+            }
+            if {$covered} {
+                continue
+            }
+            foreach slot $slots {
+                if {$slot ni $taken} {
+                    lappend taken $slot
+                    lappend risers [dict create net $net slot $slot]
+                    break
+                }
+            }
+        }
+    }
+
+    # a gate tied to a rail takes a riser from the nearest contact of that
+    # rail to its pad
+    foreach pad [dict get $plan pads] {
+        set net [dict get $pad net]
+        if {$net ni {VGND VPWR}} {
+            continue
+        }
+        set strip [expr {$net eq "VGND" ? "n" : "p"}]
+        set best {}
+        foreach region $regions {
+            if {[dict get $region net] ne $net || [dict get $region strip] ne $strip} {
+                continue
+            }
+            foreach slot [dict get $region slots] {
+                if {$slot in $taken} {
+                    continue
+                }
+                set distance [tcl::mathfunc::min {*}[lmap column [dict get $pad columns] {
+                    expr {$slot < $column ? $column - 1 - $slot : $slot - $column}
+                }]]
+                if {$best eq {} || $distance < [lindex $best 0]} {
+                    set best [list $distance $slot]
+                }
+            }
+        }
+        if {$best eq {}} {
+            error "[dict get $plan cell]: the gate tied to $net has no $net contact to reach"
+        }
+        lappend taken [lindex $best 1]
+        lappend risers [dict create net $net slot [lindex $best 1]]
+    }
+
     foreach entry $extra {
         lassign $entry net slot
+        if {$net eq "prefer"} {
+            continue
+        }
         if {$slot in $taken} {
             error "[dict get $plan cell]: slot $slot holds two risers"
         }
@@ -364,6 +334,95 @@ proc geral::place::Risers {plan extra} {
     dict set plan regions $placed
     dict set plan risers $risers
     return $plan
+}
+
+# STRAPS
+# Pads and risers of one net that li1 does not already join are joined by
+# an li1 strap above the pad row, where no riser of another net stands
+# between them and no other strap holds the track. Straps of the preferred
+# nets are laid first, then shorter straps first. A strap ends on a pad or
+# a riser, as {kind index}.
+
+proc geral::place::Straps {plan {preferred {}}} {
+    set plan [PadColumns $plan]
+    set objects [dict create]
+    foreach pad [dict get $plan pads] {
+        if {[dict get $pad net] ni {VGND VPWR}} {
+            dict lappend objects [dict get $pad net] [list pad [dict get $pad column] [dict get $pad column]]
+        }
+    }
+    foreach riser [dict get $plan risers] {
+        if {[dict get $riser net] ni {VGND VPWR}} {
+            set slot [dict get $riser slot]
+            dict lappend objects [dict get $riser net] [list riser $slot [expr {$slot + 0.5}]]
+        }
+    }
+
+    # joins that li1 already makes: a riser and the pad its bar reaches
+    set group [dict create]
+    dict for {net list} $objects {
+        foreach object $list {
+            dict set group $net,[lrange $object 0 1] $net,[lrange $object 0 1]
+        }
+    }
+    foreach riser [dict get $plan risers] {
+        set net [dict get $riser net]
+        set pad [geral::route::riser_pad $plan $riser]
+        if {$pad ne {} && $net ni {VGND VPWR}} {
+            Join group $net,[list riser [dict get $riser slot]] $net,[list pad [dict get $pad column]]
+        }
+    }
+
+    set wanted {}
+    dict for {net list} $objects {
+        set list [lsort -real -index 2 $list]
+        foreach from [lrange $list 0 end-1] to [lrange $list 1 end] {
+            set rank [lsearch -exact $preferred $net]
+            if {$rank < 0} {
+                set rank [llength $preferred]
+            }
+            lappend wanted [list $rank [expr {[lindex $to 2] - [lindex $from 2]}] $net $from $to]
+        }
+    }
+    set straps {}
+    foreach entry [lsort -integer -index 0 [lsort -real -index 1 $wanted]] {
+        lassign $entry rank length net from to
+        set left [lindex $from 2]
+        set right [lindex $to 2]
+        if {[Root $group $net,[lrange $from 0 1]] eq [Root $group $net,[lrange $to 0 1]]} {
+            continue
+        }
+        set blocked 0
+        foreach riser [dict get $plan risers] {
+            set at [expr {[dict get $riser slot] + 0.5}]
+            if {[dict get $riser net] ne $net && $at > $left && $at < $right} {
+                set blocked 1
+            }
+        }
+        foreach strap $straps {
+            if {[dict get $strap left] <= $right + 0.5 && $left <= [dict get $strap right] + 0.5} {
+                set blocked 1
+            }
+        }
+        if {!$blocked} {
+            lappend straps [dict create net $net from [lrange $from 0 1] to [lrange $to 0 1] left $left right $right]
+            Join group $net,[lrange $from 0 1] $net,[lrange $to 0 1]
+        }
+    }
+    dict set plan straps $straps
+    return $plan
+}
+
+proc geral::place::Root {group key} {
+    while {[dict get $group $key] ne $key} {
+        set key [dict get $group $key]
+    }
+    return $key
+}
+
+proc geral::place::Join {groupVar a b} {
+    upvar 1 $groupVar group
+    dict set group [Root $group $a] [Root $group $b]
 }
 
 # POSITIONS
@@ -483,7 +542,7 @@ proc geral::place::Sweep {plan moved} {
     dict set slotX -1 $x
     for {set column 0} {$column < $count} {incr column} {
         set hasPad [PadAt $pads $column]
-        set empty [expr {[ColumnNet [lindex [dict get $plan columns] $column]] eq {}}]
+        set empty [expr {[geral::euler::column_net [lindex [dict get $plan columns] $column]] eq {}}]
         set gap [expr {$empty ? $geral::tech::break_gap : $geral::tech::contact_gap}]
         if {$hasPad ne {} && [dict exists $riserSlots [expr {$column - 1}]]} {
             set gap $geral::tech::riser_gap

@@ -1,5 +1,6 @@
 namespace eval geral::route {
-    variable order_limit 4         ;# net orders tried for one plan
+    variable order_limit 24        ;# net orders tried for one plan
+    variable bucket 0.5            ;# width of a bucket of the shape index
 }
 
 # GEOMETRY
@@ -48,16 +49,22 @@ proc geral::route::Inside {inner outer} {
 proc geral::route::Clear {shapes net layer rect} {
     set space [expr {($layer eq "mcon" ? $geral::tech::mcon_space : $geral::tech::met1_space) - 1e-9}]
     lassign $rect rx1 ry1 rx2 ry2
+    set metal [expr {$layer eq "m1"}]
     foreach shape $shapes {
         lassign $shape other kind x1 y1 x2 y2
+
+        # far apart in x or y
+        if {$x1 - $rx2 >= $space || $rx1 - $x2 >= $space || $y1 - $ry2 >= $space || $ry1 - $y2 >= $space} {
+            continue
+        }
         if {$kind eq "pinli"} {
-            if {$layer eq "m1" && $other ne $net && $x1 < $rx2 - 1e-9 && $rx1 < $x2 - 1e-9
+            if {$metal && $other ne $net && $x1 < $rx2 - 1e-9 && $rx1 < $x2 - 1e-9
                     && $y1 < $ry2 - 1e-9 && $ry1 < $y2 - 1e-9} {
                 return 0
             }
             continue
         }
-        if {$kind ne $layer && !($layer eq "m1" && $kind eq "pin")} {
+        if {$kind ne $layer && !($metal && $kind eq "pin")} {
             continue
         }
         if {$layer eq "mcon"} {
@@ -69,11 +76,49 @@ proc geral::route::Clear {shapes net layer rect} {
         }
         set dx [expr {max(0.0, max($x1, $rx1) - min($x2, $rx2))}]
         set dy [expr {max(0.0, max($y1, $ry1) - min($y2, $ry2))}]
-        if {$dx < $space && $dy < $space && hypot($dx, $dy) < $space} {
+        if {hypot($dx, $dy) < $space} {
             return 0
         }
     }
     return 1
+}
+
+# SHAPE INDEX
+# While a cell is routed its shapes are also kept in buckets along x, so a
+# clearance check reads only the shapes near it. A shape goes into every
+# bucket within mcon spacing of it.
+
+proc geral::route::Index {shapes} {
+    set index [dict create all {}]
+    foreach shape $shapes {
+        Add index $shape
+    }
+    return $index
+}
+
+proc geral::route::Add {indexVar shape} {
+    variable bucket
+    upvar 1 $indexVar index
+    dict lappend index all $shape
+    set reach $geral::tech::mcon_space
+    set first [expr {int(floor(([lindex $shape 2] - $reach) / $bucket))}]
+    set last [expr {int(floor(([lindex $shape 4] + $reach) / $bucket))}]
+    for {set key $first} {$key <= $last} {incr key} {
+        dict lappend index $key $shape
+    }
+}
+
+proc geral::route::ClearIn {index net layer rect} {
+    variable bucket
+    set first [expr {int(floor([lindex $rect 0] / $bucket))}]
+    set last [expr {int(floor([lindex $rect 2] / $bucket))}]
+    set near {}
+    for {set key $first} {$key <= $last} {incr key} {
+        if {[dict exists $index $key]} {
+            lappend near {*}[dict get $index $key]
+        }
+    }
+    return [Clear $near $net $layer $rect]
 }
 
 # GRID
@@ -127,6 +172,18 @@ proc geral::route::riser_span {plan riser} {
     set pNet [expr {[dict exists $used p,$slot] ? [dict get $used p,$slot] : {}}]
     set mcon [expr {$geral::tech::mcon / 2.0}]
     set padTop [expr {$geral::tech::pad_licon_bottom + $geral::tech::licon + $geral::tech::pad_poly_end}]
+    set padBottom [expr {$geral::tech::pad_licon_bottom - $geral::tech::pad_poly_end}]
+
+    # a tie riser runs from its rail's contact to the pad row only
+    if {$net eq "VGND"} {
+        set bottom [expr {$geral::tech::ncontact_bottom - $geral::tech::li_overhang}]
+        return [dict create bottom [geral::tech::snap $bottom] top [geral::tech::snap $padTop] rows {}]
+    }
+    if {$net eq "VPWR"} {
+        set top [expr {$geral::tech::pcontact_top + $geral::tech::li_overhang}]
+        return [dict create bottom [geral::tech::snap $padBottom] top [geral::tech::snap $top] rows {}]
+    }
+
     if {$nNet eq $net} {
         set bottom [expr {$geral::tech::ncontact_bottom - $geral::tech::li_overhang}]
     } elseif {$nNet eq {}} {
@@ -205,11 +262,17 @@ proc geral::route::terminals {plan} {
             access [list [list [Column $grid [dict get $region x]] $row]]]
     }
     foreach pad [dict get $plan pads] {
+        if {[dict get $pad net] in {VGND VPWR}} {
+            continue
+        }
         dict lappend objects [dict get $pad net] [dict create key pad,[dict get $pad column] \
             access [list [list [Column $grid [dict get $pad x]] 1]]]
     }
     foreach riser [dict get $plan risers] {
         set net [dict get $riser net]
+        if {$net in {VGND VPWR}} {
+            continue
+        }
         set slot [dict get $riser slot]
         set column [Column $grid [dict get $riser x]]
         set keys [list n,$slot p,$slot]
@@ -229,6 +292,33 @@ proc geral::route::terminals {plan} {
             }
         }
         dict set objects $net [linsert $rest 0 $merged]
+    }
+
+    # pads joined by a strap
+    if {[dict exists $plan straps]} {
+        foreach strap [dict get $plan straps] {
+            set net [dict get $strap net]
+            set keys [lmap end [list [dict get $strap from] [dict get $strap to]] {join $end ,}]
+            set merged {}
+            set rest {}
+            foreach object [dict get $objects $net] {
+                set hit 0
+                foreach key [dict get $object key] {
+                    if {$key in $keys} {
+                        set hit 1
+                    }
+                }
+                if {!$hit} {
+                    lappend rest $object
+                } elseif {$merged eq {}} {
+                    set merged $object
+                } else {
+                    dict set merged access [concat [dict get $merged access] [dict get $object access]]
+                    dict lappend merged key {*}[dict get $object key]
+                }
+            }
+            dict set objects $net [linsert $rest 0 $merged]
+        }
     }
     return $objects
 }
@@ -279,7 +369,7 @@ proc geral::route::Segment {grid from to} {
 }
 
 proc geral::route::AccessOk {shapes grid net node} {
-    return [expr {[Clear $shapes $net m1 [Pad $grid $node]] && [Clear $shapes $net mcon [Cut $grid $node]]}]
+    return [expr {[ClearIn $shapes $net m1 [Pad $grid $node]] && [ClearIn $shapes $net mcon [Cut $grid $node]]}]
 }
 
 # Steps along a row, and between the n row and the channel row
@@ -303,8 +393,8 @@ proc geral::route::Neighbours {grid node} {
 
 # NETS
 # Each net grows a tree from its first terminal by breadth-first search,
-# one terminal at a time. Routed shapes are added to the list, so later
-# nets keep their spacing to earlier ones.
+# one terminal at a time. Routed shapes are added to the shape index, so
+# later nets keep their spacing to earlier ones.
 
 proc geral::route::net {shapesVar grid net terminals} {
     upvar 1 $shapesVar shapes
@@ -349,7 +439,7 @@ proc geral::route::net {shapesVar grid net terminals} {
                 if {[info exists parent($next)]} {
                     continue
                 }
-                if {![Clear $shapes $net m1 [Segment $grid $node $next]]} {
+                if {![ClearIn $shapes $net m1 [Segment $grid $node $next]]} {
                     continue
                 }
                 set parent($next) $node
@@ -369,12 +459,14 @@ proc geral::route::net {shapesVar grid net terminals} {
         }
         set first [lindex $path end]
         if {$tree eq {}} {
-            lappend shapes [list $net mcon {*}[Cut $grid $first]] [list $net m1 {*}[Pad $grid $first]]
+            Add shapes [list $net mcon {*}[Cut $grid $first]]
+            Add shapes [list $net m1 {*}[Pad $grid $first]]
         }
-        lappend shapes [list $net mcon {*}[Cut $grid $reached]] [list $net m1 {*}[Pad $grid $reached]]
-        lappend shapes [list $net m1 {*}[Dot $grid $first]]
+        Add shapes [list $net mcon {*}[Cut $grid $reached]]
+        Add shapes [list $net m1 {*}[Pad $grid $reached]]
+        Add shapes [list $net m1 {*}[Dot $grid $first]]
         for {set step 1} {$step < [llength $path]} {incr step} {
-            lappend shapes [list $net m1 {*}[Segment $grid [lindex $path [expr {$step - 1}]] [lindex $path $step]]]
+            Add shapes [list $net m1 {*}[Segment $grid [lindex $path [expr {$step - 1}]] [lindex $path $step]]]
         }
         foreach node $path {
             if {$node ni $tree} {
@@ -391,7 +483,7 @@ proc geral::route::net {shapesVar grid net terminals} {
 proc geral::route::Fill {shapesVar net} {
     upvar 1 $shapesVar shapes
     set own {}
-    foreach shape $shapes {
+    foreach shape [dict get $shapes all] {
         if {[lindex $shape 0] eq $net && [lindex $shape 1] eq "m1"} {
             lappend own [lrange $shape 2 5]
         }
@@ -408,10 +500,10 @@ proc geral::route::Fill {shapesVar net} {
             if {[Covered $bridge $own]} {
                 continue
             }
-            if {![Clear $shapes $net m1 $bridge]} {
+            if {![ClearIn $shapes $net m1 $bridge]} {
                 return 0
             }
-            lappend shapes [list $net m1 {*}$bridge]
+            Add shapes [list $net m1 {*}$bridge]
             lappend own $bridge
         }
     }
@@ -547,7 +639,7 @@ proc geral::route::wires {plan} {
     # middle could not be crossed.
     foreach shape [li_shapes $plan] {
         lassign $shape net kind rect
-        if {[dict exists $plan pins $net] && ($kind in {pad tab bar} || ($kind eq "riser" && [dict get $plan pins $net] eq "input"))} {
+        if {[dict exists $plan pins $net] && ($kind in {pad tab bar strap} || ($kind eq "riser" && [dict get $plan pins $net] eq "input"))} {
             lappend reserved [list $net pinli {*}$rect]
         }
     }
@@ -565,7 +657,7 @@ proc geral::route::wires {plan} {
     set failures [dict create]
     foreach order [Orders $nets $order_limit] {
         incr tried
-        set shapes $reserved
+        set shapes [Index $reserved]
         set failed {}
         foreach net $order {
             if {![net shapes $grid $net [dict get $terminals $net]]} {
@@ -574,7 +666,7 @@ proc geral::route::wires {plan} {
             }
         }
         if {$failed eq {}} {
-            return [dict create shapes [Drop $shapes] order $order tried $tried]
+            return [dict create shapes [Drop [dict get $shapes all]] order $order tried $tried]
         }
         dict incr failures $failed
     }
@@ -710,7 +802,15 @@ proc geral::route::li_shapes {plan {metal {}}} {
         lappend shapes [list $net $strip [list $x1 $liLow $x2 $liHigh]]
     }
 
-    # risers, widened to the edge track where a pin riser ends the cell
+    # risers, widened to the edge track where a pin riser ends the cell and
+    # stretched over the strap track where a strap ends on them
+    set strapEnds {}
+    if {[dict exists $plan straps]} {
+        foreach strap [dict get $plan straps] {
+            lappend strapEnds [list [dict get $strap net] {*}[dict get $strap from]] \
+                [list [dict get $strap net] {*}[dict get $strap to]]
+        }
+    }
     set padBottom [expr {$geral::tech::pad_licon_bottom - $geral::tech::pad_poly_end}]
     set padTop [expr {$geral::tech::pad_licon_bottom + $geral::tech::licon + $geral::tech::pad_poly_end}]
     foreach riser [dict get $plan risers] {
@@ -726,12 +826,32 @@ proc geral::route::li_shapes {plan {metal {}}} {
                 set x2 [expr {max($x2, $track + $half)}]
             }
         }
-        lappend shapes [list $net riser [list $x1 [dict get $span bottom] $x2 [dict get $span top]]]
+        set bottom [dict get $span bottom]
+        set top [dict get $span top]
+        if {[list $net riser [dict get $riser slot]] in $strapEnds} {
+            set bottom [expr {min($bottom, $geral::tech::strap_bottom)}]
+            set top [expr {max($top, $geral::tech::strap_top)}]
+        }
+        lappend shapes [list $net riser [list $x1 $bottom $x2 $top]]
         set pad [riser_pad $plan $riser]
         if {$pad ne {}} {
             set px [dict get $pad x]
             lappend shapes [list $net bar [list [expr {min($x, $px) - $half}] $padBottom [expr {max($x, $px) + $half}] $padTop]]
         }
+    }
+
+    # straps, and the pads that they join
+    set straps [expr {[dict exists $plan straps] ? [dict get $plan straps] : {}}]
+    set strapRects {}
+    set strapped {}
+    foreach strap $straps {
+        set net [dict get $strap net]
+        set xs [lmap end [list [dict get $strap from] [dict get $strap to]] {StrapX $plan $end}]
+        set rect [list [expr {[lindex $xs 0] - $half}] $geral::tech::strap_bottom \
+            [expr {[lindex $xs 1] + $half}] $geral::tech::strap_top]
+        lappend shapes [list $net strap $rect]
+        lappend strapRects [list $net $rect]
+        lappend strapped [list $net {*}[dict get $strap from]] [list $net {*}[dict get $strap to]]
     }
 
     foreach pad [dict get $plan pads] {
@@ -745,15 +865,29 @@ proc geral::route::li_shapes {plan {metal {}}} {
                 set low $geral::tech::pad_li_low
             }
         }
+
+        # a pin pad reaches the 1.53 track unless another net's strap passes over it
+        set rows $geral::tech::pin_rows
         if {[dict get $pad pin]} {
             set high $geral::tech::pad_li_high
+            set raised [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+            if {[NearStrap $strapRects $net $raised]} {
+                set high $geral::tech::pad_li_top
+                set rows [lrange $rows 0 0]
+            }
+        }
+        if {[list $net pad [dict get $pad column]] in $strapped} {
+            set high $geral::tech::strap_top
         }
         lappend shapes [list $net pad [list [expr {$x - $half}] $low [expr {$x + $half}] $high]]
         if {[dict exists $pad site] && abs([dict get $pad site] - $x) > 1e-6} {
             set site [dict get $pad site]
-            foreach y $geral::tech::pin_rows {
-                lappend shapes [list $net tab [list [expr {min($x, $site) - $half}] [expr {$y - $half}] \
-                    [expr {max($x, $site) + $half}] [expr {$y + $half}]]]
+            foreach y $rows {
+                set tab [list [expr {min($x, $site) - $half}] [expr {$y - $half}] \
+                    [expr {max($x, $site) + $half}] [expr {$y + $half}]]
+                if {![NearStrap $strapRects $net $tab]} {
+                    lappend shapes [list $net tab $tab]
+                }
             }
         }
     }
@@ -761,6 +895,26 @@ proc geral::route::li_shapes {plan {metal {}}} {
         lassign $shape net kind rect
         list $net $kind [lmap value $rect {geral::tech::snap $value}]
     }]
+}
+
+# The x of a strap end, {pad COLUMN} or {riser SLOT}
+proc geral::route::StrapX {plan end} {
+    lassign $end kind index
+    if {$kind eq "pad"} {
+        return [dict get [lindex [dict get $plan columns] $index] x]
+    }
+    return [dict get $plan slots $index]
+}
+
+# Whether a shape of one net comes within li.3 of another net's strap
+proc geral::route::NearStrap {straps net rect} {
+    foreach strap $straps {
+        lassign $strap other strapRect
+        if {$other ne $net && [Distance $strapRect $rect] < $geral::tech::li_space - 1e-9} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc geral::route::li {plan metal} {

@@ -71,6 +71,13 @@ namespace eval geral::tech {
     variable pad_li_high 1.615     ;# pin pad li1 reaching the 1.53 track
     variable join_poly 0.15        ;# poly bar between joined columns
     variable tab_shift 0.10        ;# a moved pin pad stops this far short of its track, so its landing keeps m1.2 from the next pad's
+    variable pad_li_top 1.325      ;# a pad's li1 top, and the most a pin pad under a strap may reach
+
+    # STRAPS
+    # One li1 track above the pad row joins pads of one gate net over the
+    # pads between them, li.3 clear of pad li1 below and p contact li1 above
+    variable strap_bottom 1.495
+    variable strap_top 1.665
 
     # MET1
     variable met1_width 0.14

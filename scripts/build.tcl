@@ -17,9 +17,11 @@ if {[catch {
     set failed 0
     foreach name $env(GERAL_CELLS) {
         if {[catch {
+            set start [::tcl::clock::milliseconds]
             geral::load_cell $name $folder
             set result [geral::views::build $name $env(GERAL_OUT)]
-            puts "built $name: [dict get $result plan sites] sites, [dict get $result attempts] plans tried"
+            set seconds [format %.1f [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]]
+            puts "built $name: [dict get $result plan sites] sites, [dict get $result attempts] plans tried, $seconds s"
         } message]} {
             puts stderr "error: $message\n$::errorInfo"
             set failed 1

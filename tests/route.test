@@ -227,6 +227,39 @@ test route-5.5 {three free tracks pass and two stop the cell} -body {
     list [llength [dict get [checked $three] tracks]] [catch {checked $two} message] $message
 } -result [list 3 1 "geral_latbit_1: only 2 interior met1 tracks are free ([lrange [lsort -real [dict get $latbit tracks]] 0 1])"]
 
+# ATTEMPT LIMIT
+# geral_latbit_1 routes its first plan at a known attempt. With the limit
+# there it is written; one attempt short it is refused, naming the nets.
+set first [dict get $latbit first]
+
+test route-6.1 {a limit at the first routed attempt builds the cell} -body {
+    set saved $geral::views::attempt_limit
+    set geral::views::attempt_limit $first
+    set result [geral::views::layout geral_latbit_1]
+    set geral::views::attempt_limit $saved
+    list [dict get $result first] [dict get $result attempts]
+} -result [list $first $first]
+
+test route-6.2 {a limit one attempt short refuses the cell and names the nets} -body {
+    set saved $geral::views::attempt_limit
+    set geral::views::attempt_limit [expr {$first - 1}]
+    set status [catch {geral::views::layout geral_latbit_1} message]
+    set geral::views::attempt_limit $saved
+    list $status $message
+} -match regexp -result "^1 {geral_latbit_1: no plan routed in [expr {$first - 1}] attempts; nets that could not be routed, with their failures: \\S+ \\(\\d+\\).*}\$"
+
+test route-6.3 {the failures are named most frequent first, with the counts} -body {
+    geral::views::Failures {A 2 B 5 C 1} {}
+} -result {nets that could not be routed, with their failures: B (5), A (2), C (1)}
+
+test route-6.4 {the same failures in the other order give the same naming} -body {
+    geral::views::Failures {C 1 B 5 A 2} {}
+} -result {nets that could not be routed, with their failures: B (5), A (2), C (1)}
+
+test route-6.5 {where no net failed, the refusal is named} -body {
+    geral::views::Failures {} {geral_x: pin A reaches no li1 track}
+} -result {no net was routed because: geral_x: pin A reaches no li1 track}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
