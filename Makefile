@@ -1,9 +1,10 @@
 CELLS := geral_latbit_1 geral_latrd_1
+PLANNED := $(sort $(basename $(notdir $(wildcard doc/planned/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout schematics extract lef pin-access check signoff clean
+.PHONY: all layout planned schematics extract lef pin-access check signoff clean
 
 all: layout schematics
 
@@ -11,6 +12,12 @@ all: layout schematics
 # One Magic process a cell, JOBS at a time
 layout:
 	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I {} env GERAL_CELLS={} GERAL_OUT=build $(MAGIC) scripts/build.tcl
+
+# PLANNED CELLS
+# Layouts of the descriptions in doc/planned, which are not signed off yet
+planned:
+	printf '%s\n' $(PLANNED) | xargs -P $(JOBS) -I {} env GERAL_CELLS={} GERAL_OUT=build/planned \
+		GERAL_CELL_DIR=doc/planned $(MAGIC) scripts/build.tcl
 
 # SCHEMATICS
 schematics:

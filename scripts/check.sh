@@ -14,10 +14,7 @@ step() {
     start=$(date +%s.%N)
     echo "== $name"
     if ! "$@"; then
-        echo "== $name failed"
-        failed=$((failed + 1))
-        summary
-        exit 1
+        stop "$name"
     fi
     end=$(date +%s.%N)
     times+=("$(printf '%-24s %6.1f s' "$name" "$(echo "$end - $start" | bc)")")
@@ -59,6 +56,28 @@ summary() {
     echo "$passed passed, $failed failed"
 }
 
+stop() {
+    echo "== $1 failed"
+    failed=$((failed + 1))
+    summary
+    exit 1
+}
+
+# grep exits 1 when it selects no line, which is an empty list here
+open_items() {
+    local items status=0
+    if [ ! -e signoff/pending ]; then
+        echo "signoff/pending is missing"
+        return 1
+    fi
+    items=$(grep -v -e '^#' -e '^$' signoff/pending) || status=$?
+    if [ "$status" -gt 1 ]; then
+        echo "signoff/pending could not be read"
+        return 1
+    fi
+    echo "${items:-none}"
+}
+
 # UNIT TESTS
 step "unit tests" tests tests/runner.test tests/network.test tests/euler.test tests/sizing.test tests/route.test tests/spice.test tests/describe.test
 
@@ -67,11 +86,12 @@ step "layout and netlists" make all
 step "pin access" pin_access
 step "extraction" signoff extract signoff/geral.toml
 step "cell tests" tests tests/cells.test tests/schematic.test tests/pin_access.test
+step "planned cells" tests tests/planned.test
 step "bench tests" tests tests/leakage.test tests/reference_fo4.test
 
 # SIGN-OFF
 echo "== open items (signoff/pending)"
-grep -v '^#' signoff/pending | grep -v '^$'
+open_items || stop "open items"
 step "signoff run" signoff_run
 
 summary
