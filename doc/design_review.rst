@@ -103,9 +103,11 @@ Second review
      - With pin Q inside the storage loop, 100 fF on Q undoes a write that
        meets a light-load setup time.
      - Held, and fixed. ``bench/q_load_write.sp`` showed the five-column
-       bit losing the write at every lead from 0 to 500 ps with 100 fF on Q
-       (it needs 600 ps at tt and 850 ps at ss), while a bit whose feedback
-       reads its own inverter keeps it from 150 ps (tt) and 225 ps (ss).
+       bit losing the write at every lead from 0 to 500 ps with 100 fF on Q,
+       the whole range that the bench sweeps, while a bit whose feedback
+       reads its own inverter keeps it from 150 ps (tt) and 225 ps (ss). The
+       lead that the five-column bit needs was not measured here; the review
+       probe gave 600 ps at tt and 850 ps at ss.
        geral_latbit_1 drives Q from a separate inverter (seven columns with
        the split enables, nine sites).
      - The spec row ``geral_latbit_1_q_load_write`` (Q above 90% of vdd
@@ -179,6 +181,29 @@ Routability and leakage
        track checks, ``tests/cells.test`` counts free tracks from the LEF,
        and ``tests/pin_access.test`` compares one pin's count with the
        generator's own.
+   * - P2
+     - Built in parallel with a 300 s limit, four of the six planned
+       descriptions stopped with "no strip order could be routed" and two
+       did not finish. Each finger had its own pad, so repeated gates of one
+       input were joined in met1, and the message named no net.
+     - Fingers of one device are parallel edges with a shared middle node,
+       so the Euler search lays them in runs that share one pad over the
+       poly bar (a stage may ask for separate stacks instead, as latrd_1's
+       read port does). Every strip order comes from ``euler::search``,
+       which walks each static stage over the permutations of its groups
+       and lays trail pieces in every order. Pads and risers of one net that
+       li1 does not join take an li1 strap above the pad row. The search
+       stops after 240 plans and names the nets that failed most. The ROM
+       bits' tie stage joins the data gates to the rail through a riser
+       from the rail's contact.
+     - ``tests/planned.test`` builds all eight planned descriptions.
+       rdrv_2, rdrv_4, rom0_1, rom1_1 and wldrv_4 build and pass sign-off's
+       drc on a scratch configuration. camx_1, rdmux2i_2 and wlnand3_2
+       still find no routed plan (listed misses planned-2.1, 2.2 and 2.8
+       with their boundary cases, rows ``plan:cell:*``).
+       ``tests/route.test`` builds latbit_1 at its first routed attempt and
+       refuses it one attempt short, and ``tests/euler.test`` and
+       describe-6.1 cover the lecture example.
    * - P3
      - With WE and WEB exchanged on latbit_1's write three-state, a gate was
        drawn at x = 6.457, past the 6.44 um boundary.
@@ -232,8 +257,8 @@ commit that added this table, before the routability rules. Risers and pin
 tracks now widen most cells, so the sites of the two built cells are those
 of ``tests/cells.test`` (11 and 19), not these. The two built cells use ``cells/``; the other
 descriptions are first sketches in ``doc/planned/``, written only for this
-count. The ROM bits are left out, because their tied input is not drawn by
-this release.
+count. The ROM bits were left out, because their tied input was not drawn
+then. What the planned descriptions now build to is in the README.
 
 .. list-table::
    :header-rows: 1
