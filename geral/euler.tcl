@@ -5,6 +5,7 @@ namespace eval geral::euler {
     variable candidate_limit 60    ;# strip orders handed to the router, best first
     variable sequence_limit 24     ;# distinct gate sequences kept for each strip and list
     variable arrange_limit 4       ;# pieces of one trail laid in every order
+    variable group_limit 64        ;# loop placements, and trails of each, for grouped trails
 }
 
 # TRAILS
@@ -364,7 +365,7 @@ proc geral::euler::search {description} {
     variable walk_limit
     variable aligned [dict create]
     set cell [dict get $description name]
-    set pins [dict keys [dict get $description pins]]
+    set pins [dict keys [dict filter [dict get $description pins] value input]]
     set strips [dict create]
     foreach strip {n p} {
         set pool {}
@@ -395,8 +396,10 @@ proc geral::euler::search {description} {
                 Keep more $edges $trail
             }
             foreach trail $found {
-                foreach arranged [arrangements $trail] {
-                    Keep fewest $edges $arranged
+                if {[dict size $fewest] < $sequence_limit} {
+                    foreach arranged [arrangements $trail] {
+                        Keep fewest $edges $arranged
+                    }
                 }
                 if {[dict size $cut] >= $sequence_limit} {
                     continue
@@ -408,6 +411,19 @@ proc geral::euler::search {description} {
                 }
             }
         }
+        set group [dict create]
+        foreach entry $pool {
+            set edges [lindex $entry 1]
+            foreach trail [grouped $edges $sequence_limit] {
+                if {[dict size $group] >= $sequence_limit} {
+                    break
+                }
+                foreach arranged [arrangements $trail] {
+                    Keep group $edges $arranged
+                }
+            }
+        }
+        dict set strips $strip group [dict values $group]
         dict set strips $strip least $least
         dict set strips $strip variants [lmap entry $pool {lindex $entry 1}]
         dict set strips $strip 0 [dict values $fewest]
@@ -416,13 +432,14 @@ proc geral::euler::search {description} {
     }
 
     # walked trails with one more break pair among themselves, and so do
-    # cut trails, which keeps the pairs to a few thousand
+    # cut trails and grouped trails, which keeps the pairs to a few thousand
     set lists {}
     foreach extra {0 1} {
         set entries {}
         set groups [list [dict get $strips n $extra] [dict get $strips p $extra]]
         if {$extra} {
-            lappend groups [dict get $strips n cut] [dict get $strips p cut]
+            lappend groups [dict get $strips n cut] [dict get $strips p cut] \
+                [dict get $strips n group] [dict get $strips p group]
         }
         foreach {nGroup pGroup} $groups {
             foreach nEntry $nGroup {
@@ -477,6 +494,69 @@ proc geral::euler::search {description} {
 proc geral::euler::narrow_first {entries} {
     set keyed [lmap entry $entries {list [llength [dict get $entry columns]] $entry}]
     return [lmap item [lsort -integer -index 0 $keyed] {lindex $item 1}]
+}
+
+# GROUPED TRAILS
+# Every finger of one device side by side. A device of k fingers between a
+# and b is walked as one step from a to b where k is odd, and as a loop
+# that starts and ends at a or at b where k is even; each way of placing
+# the loops is walked, up to the group limit, until enough trails are found.
+
+proc geral::euler::grouped {edges {want {}}} {
+    variable group_limit
+    if {$want eq {}} {
+        set want $group_limit
+    }
+    set groups [dict create]
+    foreach edge $edges {
+        dict lappend groups [list [dict get $edge gate] [dict get $edge a] [dict get $edge b]] [dict get $edge id]
+    }
+    set choices [list {}]
+    dict for {key ids} $groups {
+        lassign $key gate a b
+        set ends [expr {[llength $ids] % 2 ? [list [list $a $b]] : [list [list $a $a] [list $b $b]]}]
+        set next {}
+        foreach choice $choices {
+            foreach end $ends {
+                if {[llength $next] < $group_limit} {
+                    lappend next [linsert $choice end $end]
+                }
+            }
+        }
+        set choices $next
+    }
+
+    set result {}
+    set keys [dict keys $groups]
+    foreach choice $choices {
+        if {[llength $result] >= $want} {
+            break
+        }
+        set super {}
+        foreach key $keys end $choice index [Indices [llength $keys]] {
+            lassign $end from to
+            lappend super [dict create id $index gate [lindex $key 0] a $from b $to]
+        }
+        foreach trail [trails $super [expr {$want - [llength $result]}]] {
+            set expanded {}
+            foreach step $trail {
+                if {$step eq "break"} {
+                    lappend expanded break
+                    continue
+                }
+                lassign $step index from to
+                lassign [lindex $keys $index] gate a b
+                set node $from
+                foreach id [dict get $groups [lindex $keys $index]] {
+                    set other [expr {$node eq $a ? $b : $a}]
+                    lappend expanded [list $id $node $other]
+                    set node $other
+                }
+            }
+            lappend result $expanded
+        }
+    }
+    return $result
 }
 
 # PIECES
@@ -617,9 +697,10 @@ proc geral::euler::crossings {columns nTrail pTrail} {
     return $count
 }
 
-# Nets that must pass a pin's riser: a pin whose diffusion regions all lie
-# at one place on both strips is a riser from strip to strip there, and
-# every other net that spans that place has to cross it
+# Nets that must pass an input pin's riser: an input whose diffusion
+# regions all lie at one place on both strips is a riser from strip to
+# strip there, which other nets' met1 must keep off, and every other net
+# that spans that place has to cross it
 proc geral::euler::cuts {columns nTrail pTrail pins} {
     set places [Places $columns $nTrail $pTrail]
     set regions [dict create]

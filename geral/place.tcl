@@ -46,7 +46,7 @@ proc geral::place::plan {description candidate {extra {}}} {
     foreach strip {n p} {
         set pieceIndex 0
         foreach ids [dict get $pieces $strip] {
-            foreach region [PieceRegions $strip [lmap id $ids {dict get $devices $id}]] {
+            foreach region [PieceRegions $strip [lmap id $ids {dict get $devices $id}] $columns] {
                 lappend regions [dict set region piece $strip$pieceIndex]
             }
             incr pieceIndex
@@ -138,21 +138,35 @@ proc geral::place::Uses {devices pins} {
     return $uses
 }
 
-# Regions of one piece as runs of slots between its gates
-proc geral::place::PieceRegions {strip devices} {
+# Regions of one piece as runs of slots between its gates. An end region
+# runs on over columns with no gate on its strip, up to a break or the end.
+proc geral::place::PieceRegions {strip devices columns} {
     set regions {}
     set count [llength $devices]
+    set side [expr {$strip eq "n" ? 0 : 1}]
     for {set index 0} {$index <= $count} {incr index} {
         if {$index == 0} {
             set device [lindex $devices 0]
             set net [dict get $device left]
             set slots [list [expr {[dict get $device column] - 1}]]
+            for {set column [expr {[dict get $device column] - 1}]} {$column >= 0} {incr column -1} {
+                if {[lindex $columns $column $side 0] ne "none"} {
+                    break
+                }
+                set slots [linsert $slots 0 [expr {$column - 1}]]
+            }
             set widths [list [dict get $device w]]
             set end left
         } elseif {$index == $count} {
             set device [lindex $devices end]
             set net [dict get $device right]
             set slots [list [dict get $device column]]
+            for {set column [expr {[dict get $device column] + 1}]} {$column < [llength $columns]} {incr column} {
+                if {[lindex $columns $column $side 0] ne "none"} {
+                    break
+                }
+                lappend slots $column
+            }
             set widths [list [dict get $device w]]
             set end right
         } else {
@@ -276,6 +290,43 @@ proc geral::place::Risers {plan extra} {
         }
     }
 
+    # Any other net whose n and p regions share a slot takes a riser there
+    # as well, which joins them in li1 at no cost in width
+    foreach net $nets {
+        set nSlots {}
+        set pSlots {}
+        foreach region $regions {
+            if {[dict get $region net] ne $net || ![dict get $region contact]} {
+                continue
+            }
+            if {[dict get $region strip] eq "n"} {
+                lappend nSlots [dict get $region slots]
+            } else {
+                lappend pSlots [dict get $region slots]
+            }
+        }
+        foreach nRun $nSlots {
+            foreach pRun $pSlots {
+                set covered 0
+                foreach riser $risers {
+                    if {[dict get $riser net] eq $net && [dict get $riser slot] in $nRun && [dict get $riser slot] in $pRun} {
+                        set covered 1
+                    }
+                }
+                if {$covered} {
+                    continue
+                }
+                foreach slot $nRun {
+                    if {$slot in $pRun && $slot ni $taken} {
+                        lappend taken $slot
+                        lappend risers [dict create net $net slot $slot]
+                        break
+                    }
+                }
+            }
+        }
+    }
+
     # a gate tied to a rail takes a riser from the nearest contact of that
     # rail to its pad
     foreach pad [dict get $plan pads] {
@@ -338,8 +389,8 @@ proc geral::place::Risers {plan extra} {
 
 # STRAPS
 # Pads and risers of one net that li1 does not already join are joined by
-# an li1 strap above the pad row, where no riser of another net stands
-# between them and no other strap holds the track. Straps of the preferred
+# an li1 strap above the pad row, where no riser of another net crosses the
+# track between them and no other strap holds it. Straps of the preferred
 # nets are laid first, then shorter straps first. A strap ends on a pad or
 # a riser, as {kind index}.
 
@@ -395,7 +446,7 @@ proc geral::place::Straps {plan {preferred {}}} {
         set blocked 0
         foreach riser [dict get $plan risers] {
             set at [expr {[dict get $riser slot] + 0.5}]
-            if {[dict get $riser net] ne $net && $at > $left && $at < $right} {
+            if {[dict get $riser net] ne $net && $at > $left && $at < $right && [Crosses $plan $riser]} {
                 set blocked 1
             }
         }
@@ -411,6 +462,15 @@ proc geral::place::Straps {plan {preferred {}}} {
     }
     dict set plan straps $straps
     return $plan
+}
+
+# Whether a riser's li1 comes within li.3 of the strap track; one that
+# stops at the pad row lets a strap pass over it
+proc geral::place::Crosses {plan riser} {
+    set span [geral::route::riser_span $plan $riser]
+    set gap $geral::tech::li_space
+    return [expr {[dict get $span top] > $geral::tech::strap_bottom - $gap + 1e-9
+        && [dict get $span bottom] < $geral::tech::strap_top + $gap - 1e-9}]
 }
 
 proc geral::place::Root {group key} {

@@ -655,22 +655,27 @@ proc geral::route::wires {plan} {
 
     set tried 0
     set failures [dict create]
+    set most 0
     foreach order [Orders $nets $order_limit] {
         incr tried
         set shapes [Index $reserved]
         set failed {}
+        set done 0
         foreach net $order {
             if {![net shapes $grid $net [dict get $terminals $net]]} {
                 set failed $net
                 break
             }
+            incr done
         }
         if {$failed eq {}} {
             return [dict create shapes [Drop [dict get $shapes all]] order $order tried $tried]
         }
+        set most [expr {max($most, $done)}]
         dict incr failures $failed
     }
-    return [dict create shapes {} failed $failed failures $failures tried $tried]
+    return [dict create shapes {} failed $failed failures $failures tried $tried \
+        routed $most nets [llength $nets]]
 }
 
 # Pin landings and pin li1 only reserve room, and a reserved cut may be

@@ -1,6 +1,7 @@
 namespace eval geral::views {
     variable attempt_limit 240     ;# plans routed for one cell, over all strip orders
     variable round_limit 12        ;# rounds of straps and risers added to one strip order
+    variable keep_limit 24         ;# strip orders carried into the next round
 }
 
 # LAYOUT
@@ -11,12 +12,14 @@ namespace eval geral::views {
 # failed) beside one of its pads or contacts. An order
 # closes at its first routed plan, when it has no riser left to add, or
 # when its plan is no narrower than the best, because a riser only widens
-# it. The narrowest routed plan is kept. Attempts are counted over all
+# it. After each round only the orders that left the fewest nets unrouted
+# go on. The narrowest routed plan is kept. Attempts are counted over all
 # orders and rounds and stop at the attempt limit.
 
 proc geral::views::layout {name} {
     variable attempt_limit
     variable round_limit
+    variable keep_limit
     set description $::geral::cells($name)
     set open {}
     foreach candidate [geral::euler::search $description] {
@@ -54,6 +57,7 @@ proc geral::views::layout {name} {
                 continue
             }
             dict incr failed [dict get $routed failed]
+            dict set entry left [expr {[dict get $routed nets] - [dict get $routed routed]}]
 
             # the failed net first takes the strap track, then risers
             if {[list prefer [dict get $routed failed]] ni $extra} {
@@ -70,7 +74,10 @@ proc geral::views::layout {name} {
                 lappend next [dict set entry extra [linsert $extra end [lindex $options 0]]]
             }
         }
-        set open $next
+        # the orders that came closest go on, narrowest first among equals
+        set open [lrange [lsort -integer -index 1 [lmap entry $next {list $entry [dict get $entry left]}]] \
+            0 [expr {$keep_limit - 1}]]
+        set open [lmap item $open {lindex $item 0}]
     }
     if {$best eq {}} {
         error "$name: no plan routed in $attempts attempts; [Failures $failed $refusal]"
