@@ -9,7 +9,7 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 | Cell | Function | Pins | Sites | Area (um2) | Kit cells it replaces (area) |
 |---|---|---|---|---|---|
 | geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 11 | 13.76 | dlxtp_1 (15.01) |
-| geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 18 | 22.52 | dlxtp_1 plus ebufn_1 (25.02) |
+| geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 17 | 21.27 | dlxtp_1 plus ebufn_1 (25.02) |
 
 Every cell also has VPWR, VGND, VPB and VNB. WEB and REB are driven from outside and must be the complements of WE and RE. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other eight cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells).
 
@@ -63,37 +63,38 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 - Gates are placed at least 0.48 um apart, not on the 0.46 um site grid. Every pad sits in one row in the channel between the strips, and two 0.27 um pads need 0.21 um of poly spacing. Adjacent columns of one gate net share one pad over a poly bar, so the fingers of one input, which the strip orders keep together where they can, carry one pad.
 - A gate whose n and p devices have different inputs (WE on the n side, WEB on the p side) is split into two half columns. The strip orders are aligned so that equal gates share a column.
 - Each diffusion contact is one cut at the outer side of its strip (n at y = 0.335, p at y = 2.12), so the channel between n li1 at 0.595 and p li1 at 2.04 is free for li1.
-- Every connection between the strips is an li1 riser through the channel at a contact slot, and the pads beside a riser move 0.34 um away from it. A riser next to a pad of its own net joins it by an li1 bar. An output met in three or more regions takes a riser at each.
+- Every connection between the strips is an li1 riser through the channel at a contact slot, and the pads beside a riser move 0.34 um away from it. A riser next to a pad of its own net joins it by an li1 bar. A net whose n and p regions share a slot takes a riser there, and an output met in three or more regions takes a riser at each.
 - Pads and risers of one net that li1 does not already join may take an li1 strap from y = 1.495 to 1.665, above the pad row, where no riser of another net stands between them. A pin pad under another net's strap stays below it and holds only its 1.19 crossing.
 - Internal met1 keeps to three tracks: y = 0.51 on the n contacts, 0.85 in the channel and 2.21 on the p contacts, and it steps only between the first two. The tracks at 1.19, 1.53 and 1.87 stay free over the whole cell. Met1 never lies over another net's pin pad, tab, bar or input riser. An output's riser spans every track, so met1 may cross it on the internal tracks, as in geral_latrd_1 (a listed miss in `tests/misses`).
 - Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. A pin whose li1 still holds no crossing has the pad or riser that is cheapest to move moved onto a track.
 - hvtp covers y = 2.53 to 2.91 over the width, overhanging the top edge, with a leg 0.38 um wide at each side edge from y = 2.34. The legs are our addition to the plan's strip: where a kit cell abuts the strip alone with nothing above, the two meet over 0.19 um only, which the kit's KLayout deck reports as hvtp.1. Every pfet gate keeps 0.18 um from hvtp (hvtp.4), so the first and last gates are 0.65 um from the side edges.
 
-Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, pairs the trails of the two strips, and also pairs a common path where one strip's order suits the other. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
+Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
 
-The router works in rounds over all kept orders. An order that fails gives the net that failed the first claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
+The router works in rounds over all kept orders. An order that fails gives the net that failed the first claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
 
 ## Planned cells
 
-`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit f0cf1a0, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the five cells that build. The bound is the area of the kit cells each cell replaces.
+`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit be4e0a9, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the six cells that build. The bound is the area of the kit cells each cell replaces.
 
 | Cell | Gate columns | Sites | Area (um2) | Bound (um2) | Ratio | Build time | drc |
 |---|---|---|---|---|---|---|---|
-| geral_rdrv_2 | 11 | 15 | 18.77 | 11.26 | 1.67 | 7.9 s | pass |
-| geral_rdrv_4 | 23 | 28 | 35.03 | 16.27 | 2.15 | 68.9 s | pass |
+| geral_rdrv_2 | 11 | 15 | 18.77 | 11.26 | 1.67 | 9.6 s | pass |
+| geral_rdrv_4 | 22 | 25 | 31.28 | 16.27 | 1.92 | 9.6 s | pass |
 | geral_rom0_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.5 s | pass |
-| geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.3 s | pass |
-| geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 2.4 s | pass |
-| geral_camx_1 | 15 counted | none | | 23.77 | | 51.6 s to the refusal | |
-| geral_rdmux2i_2 | 6 counted | none | | 13.76 | | 11.8 s to the refusal | |
-| geral_wlnand3_2 | 12 counted | none | | 10.01 | | 14.8 s to the refusal | |
+| geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.4 s | pass |
+| geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 2.2 s | pass |
+| geral_wlnand3_2 | 12 | 16 | 20.02 | 10.01 | 2.00 | 22.5 s | pass |
+| geral_camx_1 | 15 counted | none | | 23.77 | | 59.9 s to the refusal | |
+| geral_rdmux2i_2 | 6 counted | none | | 13.76 | | 4.0 s to the refusal | |
 
 Every cell that builds is over its bound:
 
 - A three-state of drive X is a stack of two, so each device is 2X times the reference: rdrv_2 has 3 n and 4 p fingers on each input and rdrv_4 6 and 8. Its enables (RE on the n side, REB on the p side) take half columns of their own. The ROM bits are three-states of drive 1, whose 0.84 um nfets need two fingers each.
 - geral_wldrv_4 is two stages of drive 4 (WLB and WL), where the kit's inv_4 is one.
+- The NAND3 of drive 2 needs 2.52 um of nfet on each input (four fingers of 0.63 um) by the equivalent-inverter method, where the kit's nand3_2 has 1.3 um. Its fingers are laid side by side, so the two inner nodes each meet the n strip in several regions and are joined in met1.
 
-camx_1, rdmux2i_2 and wlnand3_2 find no routed plan. In each, several gate nets fall into more runs than the strap track and the three internal met1 tracks can join: the AOI22 of camx_1 has inner nodes in several regions on both strips, the transmission gates of rdmux2i_2 leave S and SB apart on the two strips, and the NAND3 of drive 2 needs four 0.63 um nfet fingers on each input. They are listed misses of `tests/planned.test`.
+camx_1 and rdmux2i_2 find no routed plan. In camx_1 the AOI22's inner nodes meet both strips in several regions, and q and m fall into more runs of pads than the strap track and the three internal met1 tracks can join. In rdmux2i_2 the transmission gates leave S and SB on opposite strips, so each is a pad at both ends of the cell, and the tgate output x must reach the inverter between the riser of A0 and that of A1. They are listed misses of `tests/planned.test`.
 
 ## Tools
 
