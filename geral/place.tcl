@@ -27,7 +27,7 @@ proc geral::place::plan {description candidate {extra {}}} {
     set pieces [dict create n {} p {}]
     foreach strip {n p} {
         set position 0
-        foreach piece [Pieces [dict get $candidate $strip trail]] {
+        foreach piece [geral::euler::pieces [dict get $candidate $strip trail]] {
             set ids {}
             foreach step $piece {
                 lassign $step id from to
@@ -104,21 +104,6 @@ proc geral::place::ColumnOf {columns strip position} {
         incr index
     }
     error "gate $position of the $strip strip has no column"
-}
-
-proc geral::place::Pieces {trail} {
-    set pieces {}
-    set piece {}
-    foreach step $trail {
-        if {$step eq "break"} {
-            lappend pieces $piece
-            set piece {}
-        } else {
-            lappend piece $step
-        }
-    }
-    lappend pieces $piece
-    return $pieces
 }
 
 # A net needs a contact when it is a rail, a pin, a gate, or meets
