@@ -500,7 +500,8 @@ proc geral::euler::narrow_first {entries} {
 # Every finger of one device side by side. A device of k fingers between a
 # and b is walked as one step from a to b where k is odd, and as a loop
 # that starts and ends at a or at b where k is even; each way of placing
-# the loops is walked, up to the group limit, until enough trails are found.
+# the loops is walked, up to the group limit, and the trails with the
+# fewest breaks are kept.
 
 proc geral::euler::grouped {edges {want {}}} {
     variable group_limit
@@ -528,16 +529,14 @@ proc geral::euler::grouped {edges {want {}}} {
 
     set result {}
     set keys [dict keys $groups]
+    set each [expr {max(1, $want / max(1, [llength $choices]) + 1)}]
     foreach choice $choices {
-        if {[llength $result] >= $want} {
-            break
-        }
         set super {}
         foreach key $keys end $choice index [Indices [llength $keys]] {
             lassign $end from to
             lappend super [dict create id $index gate [lindex $key 0] a $from b $to]
         }
-        foreach trail [trails $super [expr {$want - [llength $result]}]] {
+        foreach trail [trails $super $each] {
             set expanded {}
             foreach step $trail {
                 if {$step eq "break"} {
@@ -553,10 +552,10 @@ proc geral::euler::grouped {edges {want {}}} {
                     set node $other
                 }
             }
-            lappend result $expanded
+            lappend result [list [breaks $expanded] $expanded]
         }
     }
-    return $result
+    return [lmap item [lrange [lsort -integer -index 0 $result] 0 [expr {$want - 1}]] {lindex $item 1}]
 }
 
 # PIECES

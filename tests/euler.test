@@ -236,6 +236,43 @@ test euler-3.4 {trails_with gives lecture pull-down trails of exactly one break}
         faults [concat {*}[lmap trail $trails {trail_faults $pulldown $trail}]]
 } -result {found 1 breaks 1 faults {}}
 
+# GROUPED TRAILS
+# Two devices of two fingers in series, Y =A= x =B= VGND. Placing both loops
+# at x walks them with no break (x A Y A x B VGND B x); other placements
+# need one.
+set fingers {
+    {id a1 gate A a Y b x} {id a2 gate A a Y b x}
+    {id b1 gate B a x b VGND} {id b2 gate B a x b VGND}
+}
+
+proc runs {edges trail} {
+    set labels [lsearch -all -inline -not -exact [geral::euler::labels $edges $trail] |]
+    set runs {}
+    foreach label $labels {
+        if {[lindex $runs end] ne $label} {
+            lappend runs $label
+        }
+    }
+    return $runs
+}
+
+test euler-8.1 {grouped trails keep each device's fingers side by side} -body {
+    lsort -unique [lmap trail [geral::euler::grouped $fingers 8] {
+        expr {[llength [runs $::fingers $trail]] == 2 && [trail_faults $::fingers $trail] eq {}}
+    }]
+} -result 1
+
+test euler-8.2 {the first grouped trail has no break, whichever device is listed first} -body {
+    set reversed [lreverse $fingers]
+    list [geral::euler::breaks [lindex [geral::euler::grouped $fingers 8] 0]] \
+        [geral::euler::breaks [lindex [geral::euler::grouped $reversed 8] 0]]
+} -result {0 0}
+
+test euler-8.3 {one trail asked for is the break-free one} -body {
+    set trail [lindex [geral::euler::grouped $fingers 1] 0]
+    list [geral::euler::breaks $trail] [geral::euler::labels $fingers $trail]
+} -match glob -result {0 {[AB] [AB] [AB] [AB]}}
+
 # PIECES
 set chain {{id e1 gate A a n1 b n2} {id e2 gate B a n2 b n3} {id e3 gate C a n3 b n4}}
 
