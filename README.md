@@ -113,13 +113,14 @@ CI must finish within 60 minutes on two cores. `make check` prints the time of e
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 15.7 s | 14.9 s |
-| layout and netlists | 23.1 s | 19.1 s |
-| pin access | 3.4 s | 8.9 s |
-| extraction | 2.1 s | 2.0 s |
-| cell tests | 9.6 s | 19.0 s |
-| bench tests | 14.7 s | 16.3 s |
-| signoff run, one fault | 42.8 s | 55.2 s |
-| whole | 111.4 s | 135.5 s |
+| unit tests | 44.9 s | 48.4 s |
+| layout and netlists | 21.9 s | 20.9 s |
+| pin access | 3.8 s | 9.7 s |
+| extraction | 2.1 s | 2.3 s |
+| cell tests | 10.2 s | 20.5 s |
+| planned cells | 57.9 s | 67.0 s |
+| bench tests | 14.1 s | 18.0 s |
+| signoff run, one fault | 43.3 s | 56.8 s |
+| whole | 198 s | 244 s |
 
-Most of the layout step is the search for geral_latrd_1 (236 plans, about 15 s on one core). Characterisation and the block are not built yet.
+The unit tests build five cells through Magic (`tests/describe.test`) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the search for geral_latrd_1 (156 plans, about 23 s on one core), and most of the planned-cell step is geral_camx_1, which uses all 240 plans before it is refused. Characterisation and the block are not built yet.
