@@ -123,4 +123,4 @@ CI must finish within 60 minutes on two cores. `make check` prints the time of e
 | signoff run, one fault | 43.3 s | 56.8 s |
 | whole | 198 s | 244 s |
 
-The unit tests build five cells through Magic (`tests/describe.test`) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the search for geral_latrd_1 (156 plans, about 23 s on one core), and most of the planned-cell step is geral_camx_1, which uses all 240 plans before it is refused. Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the search for geral_latrd_1 (156 plans, about 23 s on one core), and most of the planned-cell step is geral_camx_1, which uses all 240 plans before it is refused. Characterisation and the block are not built yet.
