@@ -6,6 +6,7 @@ namespace eval geral::euler {
     variable sequence_limit 24     ;# distinct gate sequences kept for each strip and list
     variable arrange_limit 4       ;# pieces of one trail laid in every order
     variable group_limit 64        ;# loop placements, and trails of each, for grouped trails
+    variable staged_limit 24       ;# strip orders kept from trails laid stage by stage
 }
 
 # TRAILS
@@ -361,6 +362,7 @@ proc geral::euler::strip_variants {description strip} {
 
 proc geral::euler::search {description} {
     variable candidate_limit
+    variable staged_limit
     variable sequence_limit
     variable walk_limit
     variable aligned [dict create]
@@ -424,6 +426,16 @@ proc geral::euler::search {description} {
             }
         }
         dict set strips $strip group [dict values $group]
+        set staged [dict create]
+        foreach entry $pool {
+            set edges [lindex $entry 1]
+            foreach {key trail} [staged $edges] {
+                if {![dict exists $staged $key]} {
+                    dict set staged $key [list $edges $trail]
+                }
+            }
+        }
+        dict set strips $strip staged $staged
         dict set strips $strip least $least
         dict set strips $strip variants [lmap entry $pool {lindex $entry 1}]
         dict set strips $strip 0 [dict values $fewest]
@@ -432,7 +444,7 @@ proc geral::euler::search {description} {
     }
 
     # walked trails with one more break pair among themselves, and so do
-    # cut trails and grouped trails, which keeps the pairs to a few thousand
+    # cut, grouped and staged trails, which keeps the pairs to a few thousand
     set lists {}
     foreach extra {0 1} {
         set entries {}
@@ -466,10 +478,21 @@ proc geral::euler::search {description} {
         lappend lists [select $entries [expr {$candidate_limit / 2}]]
     }
 
+    # Staged pairs lay both strips stage by stage alike, aligned strictly.
+    # They keep places of their own, because their split pads rank them low
+    # where they are often the only orders that route.
+    set entries {}
+    dict for {key nEntry} [dict get $strips n staged] {
+        if {[dict exists $strips p staged $key]} {
+            lappend entries [Candidate $nEntry [dict get $strips p staged $key] $pins 1]
+        }
+    }
+    lappend lists [select $entries $staged_limit]
+
     set result {}
     set seen [dict create]
-    foreach first [lindex $lists 0] second [lindex $lists 1] {
-        foreach entry [list $first $second] {
+    foreach first [lindex $lists 0] second [lindex $lists 1] third [lindex $lists 2] {
+        foreach entry [list $first $second $third] {
             if {$entry eq {}} {
                 continue
             }
@@ -556,6 +579,78 @@ proc geral::euler::grouped {edges {want {}}} {
         }
     }
     return [lmap item [lrange [lsort -integer -index 0 $result] 0 [expr {$want - 1}]] {lindex $item 1}]
+}
+
+# STAGED TRAILS
+# Each stage laid apart by its own best grouped trails, the stages in every
+# order and turn, joined without a break wherever one ends on the node
+# where the next begins. Each trail comes with the order and turns that
+# made it, as a flat list of key and trail, so that the two strips can be
+# laid stage by stage alike.
+
+proc geral::euler::staged {edges} {
+    variable arrange_limit
+    set units [dict create]
+    foreach edge $edges {
+        dict lappend units [dict get $edge stage] $edge
+    }
+    if {[dict size $units] < 2 || [dict size $units] > $arrange_limit} {
+        return {}
+    }
+    # two of the best grouped trails of a stage with fingers, one otherwise
+    set parts {}
+    dict for {stage list} $units {
+        set gates [lmap edge $list {list [dict get $edge gate] [dict get $edge a] [dict get $edge b]}]
+        set choices [expr {[llength [lsort -unique $gates]] < [llength $gates] ? 2 : 1}]
+        set trails [grouped $list $choices]
+        set least [breaks [lindex $trails 0]]
+        lappend parts [lmap trail $trails {
+            if {[breaks $trail] > $least} {
+                continue
+            }
+            set trail
+        }]
+    }
+    set stages [dict keys $units]
+    set result {}
+    foreach order [Permutations [Indices [llength $parts]]] {
+        set partial [list {{} {}}]
+        foreach index $order {
+            set next {}
+            foreach prefix $partial {
+                lassign $prefix key trail
+                set choice 0
+                foreach part [lindex $parts $index] {
+                    foreach turn {0 1} turned [list $part [ReversedTrail $part]] {
+                        lappend next [list [linsert $key end [lindex $stages $index] $choice $turn] \
+                            [Chained $trail $turned]]
+                    }
+                    incr choice
+                }
+            }
+            set partial $next
+        }
+        foreach item $partial {
+            lappend result {*}$item
+        }
+    }
+    return $result
+}
+
+proc geral::euler::ReversedTrail {trail} {
+    return [Joined [lreverse [lmap piece [pieces $trail] {Reversed $piece}]]]
+}
+
+# One trail after another, with a break unless the first ends where the
+# second begins
+proc geral::euler::Chained {first second} {
+    if {$first eq {}} {
+        return $second
+    }
+    if {[lindex $first end 2] eq [lindex $second 0 1]} {
+        return [concat $first $second]
+    }
+    return [concat $first [list break] $second]
 }
 
 # PIECES
@@ -696,37 +791,85 @@ proc geral::euler::crossings {columns nTrail pTrail} {
     return $count
 }
 
-# Nets that must pass an input pin's riser: an input whose diffusion
-# regions all lie at one place on both strips is a riser from strip to
-# strip there, which other nets' met1 must keep off, and every other net
-# that spans that place has to cross it
+# Nets that must pass an input pin's riser: where an n and a p region of
+# an input overlap, its riser from strip to strip stands there, other
+# nets' met1 must keep off it, and every other net that spans the overlap
+# has to cross it
 proc geral::euler::cuts {columns nTrail pTrail pins} {
     set places [Places $columns $nTrail $pTrail]
-    set regions [dict create]
-    foreach trail [list $nTrail $pTrail] slot {0 1} {
-        foreach {net x} [RegionPlaces $columns $trail $slot] {
-            dict lappend regions $net $x
+    set ranges [dict create]
+    foreach trail [list $nTrail $pTrail] side {0 1} strip {n p} {
+        foreach {net range} [RegionRanges $columns $trail $side] {
+            dict lappend ranges $net,$strip $range
         }
     }
     set count 0
     foreach pin $pins {
-        if {![dict exists $regions $pin]} {
+        if {![dict exists $ranges $pin,n] || ![dict exists $ranges $pin,p]} {
             continue
         }
-        set at [lsort -unique -real [dict get $regions $pin]]
-        if {[llength $at] != 1} {
+
+        # where the pin's riser can stand: the overlap of an n and a p region
+        set riser {}
+        foreach nRange [dict get $ranges $pin,n] {
+            foreach pRange [dict get $ranges $pin,p] {
+                set low [expr {max([lindex $nRange 0], [lindex $pRange 0])}]
+                set high [expr {min([lindex $nRange 1], [lindex $pRange 1])}]
+                if {$low <= $high && $riser eq {}} {
+                    set riser [list $low $high]
+                }
+            }
+        }
+        if {$riser eq {}} {
             continue
         }
+        lassign $riser low high
         dict for {net list} $places {
             if {$net in [list $pin VGND VPWR]} {
                 continue
             }
-            if {[tcl::mathfunc::min {*}$list] < $at && $at < [tcl::mathfunc::max {*}$list]} {
+            if {[tcl::mathfunc::min {*}$list] < $low && $high < [tcl::mathfunc::max {*}$list]} {
                 incr count
             }
         }
     }
     return $count
+}
+
+# The places each region of one strip may take its contact, as net and
+# {low high}: between its gates, and for the ends of a piece on over
+# columns with no gate on the strip, as the placer draws them
+proc geral::euler::RegionRanges {columns trail side} {
+    set ranges {}
+    set index 0
+    set at {}
+    foreach column $columns {
+        if {[lindex $column $side 1] >= 0} {
+            lappend at $index
+        }
+        incr index
+    }
+    set position 0
+    foreach piece [pieces $trail] {
+        set xs [lrange $at $position [expr {$position + [llength $piece] - 1}]]
+        incr position [llength $piece]
+        set first [lindex $xs 0]
+        set low [expr {$first - 0.5}]
+        for {set column [expr {$first - 1}]} {$column >= 0 && [lindex $columns $column $side 0] eq "none"} {incr column -1} {
+            set low [expr {$low - 1}]
+        }
+        lappend ranges [lindex $piece 0 1] [list $low [expr {$first - 0.5}]]
+        foreach step [lrange $piece 0 end-1] x [lrange $xs 0 end-1] next [lrange $xs 1 end] {
+            lappend ranges [lindex $step 2] [list [expr {$x + 0.5}] [expr {$next - 0.5}]]
+        }
+        set last [lindex $xs end]
+        set high [expr {$last + 0.5}]
+        for {set column [expr {$last + 1}]} {$column < [llength $columns] && [lindex $columns $column $side 0] eq "none"} {incr column} {
+            set high [expr {$high + 1}]
+        }
+        lappend ranges [lindex $piece end 2] [list [expr {$last + 0.5}] $high]
+    }
+    return $ranges
 }
 
 # Places of every net: its regions on both strips and its gate columns
