@@ -192,16 +192,17 @@ Routability and leakage
        read port does). Every strip order comes from ``euler::search``,
        which walks each static stage over the permutations of its groups
        and lays trail pieces in every order, and also walks trails that keep
-       every finger of one device side by side. Pads and risers of one net that
+       every finger of one device side by side and trails laid stage by
+       stage alike on both strips. Pads and risers of one net that
        li1 does not join take an li1 strap above the pad row. The search
        stops after 240 plans and names the nets that failed most. The ROM
        bits' tie stage joins the data gates to the rail through a riser
        from the rail's contact.
      - ``tests/planned.test`` builds all eight planned descriptions.
-       rdrv_2, rdrv_4, rom0_1, rom1_1, wldrv_4 and wlnand3_2 build and pass
-       sign-off's drc on a scratch configuration. camx_1 and rdmux2i_2
-       still find no routed plan (listed misses planned-2.1 and 2.2 with
-       their boundary cases, rows ``plan:cell:*``).
+       rdmux2i_2, rdrv_2, rdrv_4, rom0_1, rom1_1, wldrv_4 and wlnand3_2
+       build and pass sign-off's drc on a scratch configuration. camx_1
+       still finds no routed plan (listed misses planned-2.1 and 3.1, row
+       ``plan:cell:geral_camx_1``).
        ``tests/route.test`` builds latbit_1 at its first routed attempt and
        refuses it one attempt short, and ``tests/euler.test`` and
        describe-6.1 cover the lecture example.

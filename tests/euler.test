@@ -273,6 +273,34 @@ test euler-8.3 {one trail asked for is the break-free one} -body {
     list [geral::euler::breaks $trail] [geral::euler::labels $fingers $trail]
 } -match glob -result {0 {[AB] [AB] [AB] [AB]}}
 
+# STAGED TRAILS
+# Two stages that meet at node x: laid A then B they join without a
+# break, laid B then A turned as walked they do not
+set two_stages {
+    {id a1 gate A a y b x stage s1}
+    {id b1 gate B a x b z stage s2}
+}
+
+test euler-9.1 {two one-device stages give a trail for each order and turn} -body {
+    set staged [geral::euler::staged $two_stages]
+    llength [dict keys $staged]
+} -result 8
+
+test euler-9.2 {stages that meet are chained without a break, others take one} -body {
+    set staged [geral::euler::staged $two_stages]
+    lsort -unique [lmap {key trail} $staged {
+        list [geral::euler::labels $::two_stages $trail] [geral::euler::breaks $trail]
+    }]
+} -result {{{A B} 0} {{A | B} 1} {{B A} 0} {{B | A} 1}}
+
+test euler-9.3 {every staged trail is a trail of the same edges} -body {
+    lsort -unique [lmap {key trail} [geral::euler::staged $two_stages] {trail_faults $::two_stages $trail}]
+} -result {{}}
+
+test euler-9.4 {one stage alone gives no staged trail} -body {
+    geral::euler::staged [lrange $two_stages 0 0]
+} -result {}
+
 # PIECES
 set chain {{id e1 gate A a n1 b n2} {id e2 gate B a n2 b n3} {id e3 gate C a n3 b n4}}
 

@@ -69,32 +69,33 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 - Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. A pin whose li1 still holds no crossing has the pad or riser that is cheapest to move moved onto a track.
 - hvtp covers y = 2.53 to 2.91 over the width, overhanging the top edge, with a leg 0.38 um wide at each side edge from y = 2.34. The legs are our addition to the plan's strip: where a kit cell abuts the strip alone with nothing above, the two meet over 0.19 um only, which the kit's KLayout deck reports as hvtp.1. Every pfet gate keeps 0.18 um from hvtp (hvtp.4), so the first and last gates are 0.65 um from the side edges.
 
-Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
+Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. It also lays both strips stage by stage alike, every stage by itself, in every order and turn of the stages. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
 
 The router works in rounds over all kept orders. An order that fails gives the net that failed the first claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
 
 ## Planned cells
 
-`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit be4e0a9, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the six cells that build. The bound is the area of the kit cells each cell replaces.
+`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit 69b43ca, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the seven cells that build. The bound is the area of the kit cells each cell replaces.
 
 | Cell | Gate columns | Sites | Area (um2) | Bound (um2) | Ratio | Build time | drc |
 |---|---|---|---|---|---|---|---|
-| geral_rdrv_2 | 11 | 15 | 18.77 | 11.26 | 1.67 | 9.6 s | pass |
-| geral_rdrv_4 | 22 | 25 | 31.28 | 16.27 | 1.92 | 9.6 s | pass |
-| geral_rom0_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.5 s | pass |
-| geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.4 s | pass |
-| geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 2.2 s | pass |
-| geral_wlnand3_2 | 12 | 16 | 20.02 | 10.01 | 2.00 | 22.5 s | pass |
-| geral_camx_1 | 15 counted | none | | 23.77 | | 59.9 s to the refusal | |
-| geral_rdmux2i_2 | 6 counted | none | | 13.76 | | 4.0 s to the refusal | |
+| geral_rdmux2i_2 | 6 | 12 | 15.01 | 13.76 | 1.09 | 4.2 s | pass |
+| geral_rdrv_2 | 11 | 15 | 18.77 | 11.26 | 1.67 | 9.1 s | pass |
+| geral_rdrv_4 | 22 | 25 | 31.28 | 16.27 | 1.92 | 8.6 s | pass |
+| geral_rom0_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.4 s | pass |
+| geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.3 s | pass |
+| geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 2.6 s | pass |
+| geral_wlnand3_2 | 12 | 16 | 20.02 | 10.01 | 2.00 | 21.2 s | pass |
+| geral_camx_1 | 15 counted | none | | 23.77 | | 70.2 s to the refusal | |
 
 Every cell that builds is over its bound:
 
 - A three-state of drive X is a stack of two, so each device is 2X times the reference: rdrv_2 has 3 n and 4 p fingers on each input and rdrv_4 6 and 8. Its enables (RE on the n side, REB on the p side) take half columns of their own. The ROM bits are three-states of drive 1, whose 0.84 um nfets need two fingers each.
 - geral_wldrv_4 is two stages of drive 4 (WLB and WL), where the kit's inv_4 is one.
 - The NAND3 of drive 2 needs 2.52 um of nfet on each input (four fingers of 0.63 um) by the equivalent-inverter method, where the kit's nand3_2 has 1.3 um. Its fingers are laid side by side, so the two inner nodes each meet the n strip in several regions and are joined in met1.
+- geral_rdmux2i_2 is laid stage by stage, with a break on each side of its inverter, so that the transmission gates' output reaches the inverter's pads in li1 and S and SB can pass along the cell in met1. The breaks cost the sites over the kit's mux2i_2.
 
-camx_1 and rdmux2i_2 find no routed plan. In camx_1 the AOI22's inner nodes meet both strips in several regions, and q and m fall into more runs of pads than the strap track and the three internal met1 tracks can join. In rdmux2i_2 the transmission gates leave S and SB on opposite strips, so each is a pad at both ends of the cell, and the tgate output x must reach the inverter between the riser of A0 and that of A1. They are listed misses of `tests/planned.test`.
+geral_camx_1 finds no routed plan. Its AOI22 of drive 1 has two fingers on every device, so its inner nodes meet both strips in several regions, and q and m must reach the AOI22 from the storage loop over the same three met1 tracks and one strap track. The AOI22 alone, with q and m as pins, routes at 14 sites. camx_1 is a listed miss of `tests/planned.test`.
 
 ## Tools
 
