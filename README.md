@@ -114,14 +114,14 @@ CI must finish within 60 minutes on two cores. `make check` prints the time of e
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 44.9 s | 48.4 s |
-| layout and netlists | 21.9 s | 20.9 s |
-| pin access | 3.8 s | 9.7 s |
-| extraction | 2.1 s | 2.3 s |
-| cell tests | 10.2 s | 20.5 s |
-| planned cells | 57.9 s | 67.0 s |
-| bench tests | 14.1 s | 18.0 s |
-| signoff run, one fault | 43.3 s | 56.8 s |
-| whole | 198 s | 244 s |
+| unit tests | 45.3 s | 40.1 s |
+| layout and netlists | 17.2 s | 15.8 s |
+| pin access | 3.6 s | 9.5 s |
+| extraction | 2.6 s | 2.3 s |
+| cell tests | 10.0 s | 18.1 s |
+| planned cells | 76.7 s | 64.1 s |
+| bench tests | 17.5 s | 18.0 s |
+| signoff run, one fault | 45.2 s | 61.3 s |
+| whole | 218 s | 229 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the search for geral_latrd_1 (156 plans, about 23 s on one core), and most of the planned-cell step is geral_camx_1, which uses all 240 plans before it is refused. Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the search for geral_latrd_1 (152 plans, about 17 s on one core), and most of the planned-cell step is geral_camx_1, which uses all 240 plans before it is refused (about 70 s). Characterisation and the block are not built yet.
