@@ -420,6 +420,12 @@ proc geral::place::Straps {plan {preferred {}}} {
             lappend wanted [list $rank [expr {[lindex $to 2] - [lindex $from 2]}] $net $from $to]
         }
     }
+    set crossing [lmap riser [dict get $plan risers] {
+        if {![Crosses $plan $riser]} {
+            continue
+        }
+        list [dict get $riser net] [expr {[dict get $riser slot] + 0.5}]
+    }]
     set straps {}
     foreach entry [lsort -integer -index 0 [lsort -real -index 1 $wanted]] {
         lassign $entry rank length net from to
@@ -429,9 +435,9 @@ proc geral::place::Straps {plan {preferred {}}} {
             continue
         }
         set blocked 0
-        foreach riser [dict get $plan risers] {
-            set at [expr {[dict get $riser slot] + 0.5}]
-            if {[dict get $riser net] ne $net && $at > $left && $at < $right && [Crosses $plan $riser]} {
+        foreach item $crossing {
+            lassign $item other at
+            if {$other ne $net && $at > $left && $at < $right} {
                 set blocked 1
             }
         }
