@@ -110,7 +110,7 @@ geral_camx_1 finds no routed plan. Its AOI22 of drive 1 has two fingers on every
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. On the commit that last changed this section, `bash .ci/run` in a fresh clone with an empty HOME took these times.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit b5f725c in a fresh clone with an empty HOME took these times; commit cf6be33 took 3 min 36 s on eight cores.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
