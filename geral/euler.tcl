@@ -139,11 +139,17 @@ proc geral::euler::breaks {trail} {
     return [llength [lsearch -all -exact $trail break]]
 }
 
-proc geral::euler::labels {edges trail} {
+# The gate of each edge, by id
+proc geral::euler::Gates {edges} {
     set gates [dict create]
     foreach edge $edges {
         dict set gates [dict get $edge id] [dict get $edge gate]
     }
+    return $gates
+}
+
+proc geral::euler::labels {edges trail} {
+    set gates [Gates $edges]
     set sequence {}
     foreach step $trail {
         if {$step eq "break"} {
@@ -1020,10 +1026,7 @@ proc geral::euler::Keep {keptVar edges trail} {
 }
 
 proc geral::euler::Signature {edges trail} {
-    set gates [dict create]
-    foreach edge $edges {
-        dict set gates [dict get $edge id] [dict get $edge gate]
-    }
+    set gates [Gates $edges]
     set text {}
     foreach step $trail {
         if {$step eq "break"} {
