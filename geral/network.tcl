@@ -1,5 +1,5 @@
 namespace eval geral::network {
-    variable kinds {static tristate tgate tie}
+    variable kinds {static tristate tgate pair tie}
     variable directions {input output}
     variable rails {VGND VPWR VNB VPB}
     variable fields {
@@ -8,9 +8,10 @@ namespace eval geral::network {
     }
     # Options each kind takes
     variable options {
-        static {pulldown size wn wp ln lp stacks}
-        tristate {data enable enable_bar size wn wp ln lp stacks}
+        static {pulldown size wn wp ln lp stacks series}
+        tristate {data enable enable_bar size wn wp ln lp stacks series}
         tgate {input select select_bar size wn wp ln lp}
+        pair {pullup pulldown size wn wp ln lp}
         tie {rail}
     }
 }
@@ -290,13 +291,13 @@ proc geral::network::check {description} {
         lappend used {*}$inputs
     }
 
-    # a static or tie stage must be the only driver of its net
+    # a static, pair or tie stage must be the only driver of its net
     dict for {net stages} $drivers {
         if {[llength $stages] < 2} {
             continue
         }
         foreach stage $stages {
-            if {[dict get $stage kind] in {static tie}} {
+            if {[dict get $stage kind] in {static pair tie}} {
                 error "$cell stage [dict get $stage index] ($net): a [dict get $stage kind] stage\
                     shares net $net with [expr {[llength $stages] - 1}] other stage(s)"
             }
@@ -354,6 +355,9 @@ proc geral::network::StageOptions {stage} {
     }
     if {[dict exists $given stacks] && [dict get $given stacks] ni {shared separate}} {
         error "stacks '[dict get $given stacks]' is neither shared nor separate"
+    }
+    if {[dict exists $given series] && [dict get $given series] ni {lecture measured}} {
+        error "series '[dict get $given series]' is neither lecture nor measured"
     }
     if {[dict exists $given size]} {
         set size [dict get $given size]
@@ -414,6 +418,9 @@ proc geral::network::stage_inputs {stage} {
         tgate {
             return [list [Option $options input] [Option $options select] [Option $options select_bar]]
         }
+        pair {
+            return [list [Option $options pullup] [Option $options pulldown]]
+        }
         tie {
             set rail [Option $options rail]
             if {$rail ni {VGND VPWR}} {
@@ -434,7 +441,8 @@ proc geral::network::Option {options key} {
 # NETWORKS
 # The n and p trees of a stage, each {tree top bottom}. A three-state is a
 # stack with the enable at the output, mirrored on the two strips; a
-# transmission gate is one device each. A tie has none.
+# transmission gate is one device each, and so is a pair, whose two gates
+# are driven apart. A tie has none.
 
 proc geral::network::networks {stage} {
     set out [dict get $stage net]
@@ -455,6 +463,11 @@ proc geral::network::networks {stage} {
             return [dict create \
                 n [list [list leaf [dict get $options select]] $out $input] \
                 p [list [list leaf [dict get $options select_bar]] $out $input]]
+        }
+        pair {
+            return [dict create \
+                n [list [list leaf [dict get $options pulldown]] $out VGND] \
+                p [list [list leaf [dict get $options pullup]] $out VPWR]]
         }
         tie {
             return {}

@@ -52,11 +52,31 @@ proc geral::sizing::series_counts {tree {extra 0}} {
 # WIDTHS
 # Equivalent-inverter widths in leaf order: X * Wref * N. A size of min
 # gives every device the reference width, which makes a stack of two a
-# half-strength reference with the same n to p ratio.
+# half-strength reference with the same n to p ratio. A stage with series
+# measured takes the stack factor that bench/reference measured in place
+# of N.
+
+proc geral::sizing::factor {count strip series} {
+    variable measured_factor
+    if {$series eq "lecture" || $count == 1} {
+        return $count
+    }
+    if {$series ne "measured"} {
+        error "series '$series' is neither lecture nor measured"
+    }
+    if {![info exists measured_factor] || ![dict exists $measured_factor $strip $count]} {
+        error "no measured factor for a $strip stack of $count (geral/stack_factors.tcl)"
+    }
+    return [dict get $measured_factor $strip $count]
+}
 
 proc geral::sizing::widths {tree strip size {options {}}} {
     set key [expr {$strip eq "n" ? "wn" : "wp"}]
     set reference [expr {$strip eq "n" ? $geral::tech::wn : $geral::tech::wp}]
+    set series lecture
+    if {[dict exists $options series]} {
+        set series [dict get $options series]
+    }
     set widths {}
     foreach count [series_counts $tree] {
         if {[dict exists $options $key]} {
@@ -64,7 +84,7 @@ proc geral::sizing::widths {tree strip size {options {}}} {
         } elseif {$size eq "min"} {
             set width $reference
         } elseif {[string is double -strict $size] && $size > 0} {
-            set width [expr {$size * $reference * $count}]
+            set width [expr {$size * $reference * [factor $count $strip $series]}]
         } else {
             error "size '$size' is neither a drive nor min"
         }

@@ -189,6 +189,30 @@ test network-5.2 {a pair of transmission gates may drive one net} -body {
     }
 } -result geral_tgate_pair
 
+test network-5.3 {a pair stage is one pfet on its pull-up gate and one nfet on its pull-down gate} -body {
+    geral::cell geral_pair_driver {
+        drive 2
+        pins {A input EN input ENB input Z output}
+        stage up static {pulldown A*EN size min}
+        stage down static {pulldown A+ENB size min}
+        stage Z pair {pullup up pulldown down}
+    }
+    lmap device [geral::network::devices $::geral::cells(geral_pair_driver)] {
+        if {[dict get $device stage] ne "s3"} continue
+        list [dict get $device strip] [dict get $device gate] [lsort [list [dict get $device a] [dict get $device b]]] [dict get $device w]
+    }
+} -result {{n down {VGND Z} 0.42} {n down {VGND Z} 0.42} {p up {VPWR Z} 0.86} {p up {VPWR Z} 0.86}}
+
+test network-5.4 {a pair stage may not share its net} -body {
+    geral::cell geral_pair_shared {
+        pins {A input EN input ENB input Z output}
+        stage up static {pulldown A*EN size min}
+        stage down static {pulldown A+ENB size min}
+        stage Z pair {pullup up pulldown down}
+        stage Z tristate {data A enable EN enable_bar ENB}
+    }
+} -returnCodes error -result {geral_pair_shared stage 3 (Z): a pair stage shares net Z with 1 other stage(s)}
+
 # MORE REFUSALS
 set index 0
 foreach {what name body pattern} {

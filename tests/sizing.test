@@ -166,6 +166,55 @@ test sizing-4.1 {series counts of (A+B)*(C+D*E)} -body {
     geral::sizing::series_counts [geral::network::parse {(A+B)*(C+D*E)}]
 } -result {3 3 2 3 3}
 
+# MEASURED SERIES FACTOR
+# A stage with series measured takes the factor of its stack depth from
+# geral::sizing::measured_factor; a single device keeps the reference width.
+test sizing-5.1 {a NAND2 with series measured takes the measured factor on both strips} -setup {
+    set saved [expr {[info exists geral::sizing::measured_factor] ? $geral::sizing::measured_factor : {}}]
+    set geral::sizing::measured_factor {n {1 1 2 1.5 3 2.1} p {1 1 2 1.7 3 2.5}}
+} -body {
+    geral::cell test_nand2_measured {
+        pins {A input B input Y output}
+        stage Y static {pulldown A*B series measured}
+    }
+    list [strip_fingers test_nand2_measured n] [strip_fingers test_nand2_measured p]
+} -cleanup {
+    set geral::sizing::measured_factor $saved
+} -result {{A {1 0.63} B {1 0.63}} {A {1 0.86} B {1 0.86}}}
+
+test sizing-5.2 {a NOR3's parallel nfets keep the reference width, its pfets take the three-stack factor} -setup {
+    set saved [expr {[info exists geral::sizing::measured_factor] ? $geral::sizing::measured_factor : {}}]
+    set geral::sizing::measured_factor {n {1 1 2 1.5 3 2.1} p {1 1 2 1.7 3 2.5}}
+} -body {
+    geral::cell test_nor3_measured {
+        pins {A input B input C input Y output}
+        stage Y static {pulldown A+B+C series measured}
+    }
+    list [strip_fingers test_nor3_measured n] [strip_fingers test_nor3_measured p]
+} -cleanup {
+    set geral::sizing::measured_factor $saved
+} -result {{A {1 0.42} B {1 0.42} C {1 0.42}} {A {3 0.715} B {3 0.715} C {3 0.715}}}
+
+test sizing-5.3 {a missing measured factor is refused with the stage named} -setup {
+    set saved [expr {[info exists geral::sizing::measured_factor] ? $geral::sizing::measured_factor : {}}]
+    set geral::sizing::measured_factor {n {1 1 2 1.5} p {1 1 2 1.7}}
+} -body {
+    geral::cell test_nand3_unmeasured {
+        pins {A input B input C input Y output}
+        stage Y static {pulldown A*B*C series measured}
+    }
+    geral::network::devices $::geral::cells(test_nand3_unmeasured)
+} -cleanup {
+    set geral::sizing::measured_factor $saved
+} -returnCodes error -result {test_nand3_unmeasured stage 1 (Y): no measured factor for a n stack of 3 (geral/stack_factors.tcl)}
+
+test sizing-5.4 {series other than lecture or measured is refused} -body {
+    geral::cell test_series_garbled {
+        pins {A input B input Y output}
+        stage Y static {pulldown A*B series fitted}
+    }
+} -returnCodes error -result {test_series_garbled stage 1 (Y): series 'fitted' is neither lecture nor measured}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
