@@ -237,7 +237,7 @@ Routability and leakage
        pfet gate keeps hvtp.4 (0.18 um) from the legs, which puts the first
        and last gate 0.65 um from the edges.
      - Sign-off's drc (with its taps and kit neighbours) and abutment
-       checks pass for both cells. ``bench/reference_fo4.sh`` gives the new
+       checks pass for both cells. ``bench/reference/reference.sh`` gives the new
        reference inverter an FO4 rise over fall of 0.956 (tt), 0.886 (ss)
        and 1.094 (ff).
    * - R12

@@ -1,9 +1,9 @@
-reference_fo4: FO4 rise and fall delay of the reference inverter
+fo4: FO4 rise and fall delay of the reference inverter
 
 * MODELS
 * Only the fet files of the combined library are read. The process file,
 * supply, temperature and pfet length come from corner.spice in the run
-* folder, which bench/reference_fo4.sh writes.
+* folder, which bench/corner_run.sh writes.
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
