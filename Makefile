@@ -1,4 +1,4 @@
-CELLS := geral_latbit_1 geral_latrd_1
+CELLS := geral_latbit_1 geral_latrd_1 geral_rdrv_4 geral_camx_1
 PLANNED := $(sort $(basename $(notdir $(wildcard doc/planned/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

@@ -3,7 +3,7 @@ namespace eval geral {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach step {tech network sizing euler place route views} {
+foreach step {tech network sizing stack_factors euler place route views} {
     source [file join $geral::home $step.tcl]
 }
 

@@ -9,8 +9,7 @@ package require geral
 set geral_attempt_limit $geral::views::attempt_limit
 
 # The planned cells of the plan that are not signed off yet
-set expected {geral_camx_1 geral_rdmux2i_2 geral_rdrv_2 geral_rdrv_4 geral_rom0_1 geral_rom1_1
-    geral_wlnand3_2 geral_wldrv_4}
+set expected {geral_rdmux2i_2 geral_rdrv_2 geral_rom0_1 geral_rom1_1 geral_wlnand3_2 geral_wldrv_4}
 set planned [lsort [lmap path [glob -nocomplain -directory [file join $root doc planned] *.tcl] {
     file rootname [file tail $path]
 }]]
@@ -51,7 +50,7 @@ proc build_result {name} {
 }
 
 # DESCRIPTIONS
-test planned-1.1 {doc/planned holds the eight planned cells} -body {
+test planned-1.1 {doc/planned holds the six planned cells} -body {
     set planned
 } -result [lsort $expected]
 

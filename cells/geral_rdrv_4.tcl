@@ -1,0 +1,17 @@
+geral::cell geral_rdrv_4 {
+    drive 4
+    pins {A input RE input REB input Z output}
+    legal {RE ^ REB}
+    three_state {pin Z enable RE enable_bar REB}
+    function {Z = !A while RE}
+
+    # PRE-DRIVER
+    # A NAND and a NOR of minimum devices turn the output pair on one at a
+    # time, so the drive-4 devices are single stacks
+    stage an static {pulldown A size min}
+    stage up static {pulldown an*RE size min}
+    stage down static {pulldown an+REB size min}
+
+    # OUTPUT PAIR
+    stage Z pair {pullup up pulldown down}
+}

@@ -1,5 +1,0 @@
-geral::cell geral_rdrv_4 {
-    drive 4
-    pins {A input RE input REB input Z output}
-    stage Z tristate {data A enable RE enable_bar REB}
-}
