@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 -100 60 100 60 {}
+L 4 -100 -60 -100 60 {}
+L 4 100 -60 100 60 {}
+L 4 -120 -20 -100 -20 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 20 -100 20 {}
+L 4 -40 60 -40 80 {}
+L 4 40 60 40 80 {}
+L 4 40 -80 40 -60 {}
+L 4 -40 -80 -40 -60 {}
+L 4 100 0 120 0 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=A dir=in sim_pinnumber=1}
+B 5 -122.5 -2.5 -117.5 2.5 {name=RE dir=in sim_pinnumber=2}
+B 5 -122.5 17.5 -117.5 22.5 {name=REB dir=in sim_pinnumber=3}
+B 5 -42.5 77.5 -37.5 82.5 {name=VGND dir=inout sim_pinnumber=4}
+B 5 37.5 77.5 42.5 82.5 {name=VNB dir=inout sim_pinnumber=5}
+B 5 37.5 -82.5 42.5 -77.5 {name=VPB dir=inout sim_pinnumber=6}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=VPWR dir=inout sim_pinnumber=7}
+B 5 117.5 -2.5 122.5 2.5 {name=Z dir=out sim_pinnumber=8}
+T {@symname} 0 -30 0 0 0.25 0.25 {hcenter=true}
+T {@name} 105 -75 0 0 0.2 0.2 {}
+T {A} -95 -26 0 0 0.15 0.15 {}
+T {RE} -95 -6 0 0 0.15 0.15 {}
+T {REB} -95 14 0 0 0.15 0.15 {}
+T {Z} 95 -6 0 1 0.15 0.15 {}
+T {VPWR} -40 -56 0 0 0.15 0.15 {hcenter=true}
+T {VPB} 40 -56 0 0 0.15 0.15 {hcenter=true}
+T {VGND} -40 46 0 0 0.15 0.15 {hcenter=true}
+T {VNB} 40 46 0 0 0.15 0.15 {hcenter=true}
