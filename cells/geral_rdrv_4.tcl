@@ -7,10 +7,12 @@ geral::cell geral_rdrv_4 {
 
     # PRE-DRIVER
     # A NAND and a NOR of minimum devices turn the output pair on one at a
-    # time, so the drive-4 devices are single stacks
-    stage an static {pulldown A size min}
-    stage up static {pulldown an*RE size min}
-    stage down static {pulldown an+REB size min}
+    # time, so the drive-4 devices are single stacks. Their nfets are as
+    # wide as the output fingers, 0.56 um, because the generator draws no
+    # step between widths in one strip.
+    stage an static {pulldown A size min wn 0.56}
+    stage up static {pulldown an*RE size min wn 0.56}
+    stage down static {pulldown an+REB size min wn 0.56}
 
     # OUTPUT PAIR
     stage Z pair {pullup up pulldown down}

@@ -164,6 +164,13 @@ proc geral::place::PieceRegions {strip devices columns} {
             }
             set widths [list [dict get $before w] [dict get $after w]]
             set end {}
+
+            # A step in the strip between two gates 0.48 apart can't keep
+            # poly.7 on the wider side and poly.4 on the narrower one
+            if {[dict get $before w] != [dict get $after w]} {
+                error "devices [dict get $before id] and [dict get $after id] share a $strip region at widths\
+                    [dict get $before w] and [dict get $after w] um"
+            }
         }
         lappend regions [dict create strip $strip net $net slots $slots \
             width [tcl::mathfunc::min {*}$widths] end $end]

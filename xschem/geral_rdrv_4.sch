@@ -105,7 +105,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -280 0 0 {name=MN1
 L=0.18
-W=0.42
+W=0.56
 nf=1
 mult=1
 model=nfet_01v8
@@ -129,7 +129,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -320 0 0 {name=MN2
 L=0.18
-W=0.42
+W=0.56
 nf=1
 mult=1
 model=nfet_01v8
@@ -137,7 +137,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=MN3
 L=0.18
-W=0.42
+W=0.56
 nf=1
 mult=1
 model=nfet_01v8
@@ -161,7 +161,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -280 0 0 {name=MN4
 L=0.18
-W=0.42
+W=0.56
 nf=1
 mult=1
 model=nfet_01v8
@@ -169,7 +169,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -280 0 0 {name=MN5
 L=0.18
-W=0.42
+W=0.56
 nf=1
 mult=1
 model=nfet_01v8
