@@ -260,6 +260,40 @@ test route-6.5 {where no net failed, the refusal is named} -body {
     geral::views::Failures {} {geral_x: pin A reaches no li1 track}
 } -result {no net was routed because: geral_x: pin A reaches no li1 track}
 
+# WIDTH STEPS
+# An inverter of 0.42 um nfet driving one of 0.56 um. Orders that put the two
+# nfets on one VGND region are refused, in either order, and every plan that
+# is kept has equal widths on both sides of each shared region.
+geral::cell test_width_step {
+    pins {A input Y output}
+    stage x static {pulldown A size min}
+    stage Y static {pulldown x wn 0.56}
+}
+
+test route-9.1 {a region between nfets of 0.42 and 0.56 um is refused in both orders, and other orders are placed} -body {
+    set refusals {}
+    set placed 0
+    set steps 0
+    foreach candidate [geral::euler::search $::geral::cells(test_width_step)] {
+        if {[catch {geral::place::plan $::geral::cells(test_width_step) $candidate} plan]} {
+            lappend refusals [regsub -all {s[12]n1} $plan D]
+            continue
+        }
+        incr placed
+        dict for {id device} [dict get $plan devices] {
+            foreach {otherId other} [dict get $plan devices] {
+                if {$otherId ne $id && [dict get $other strip] eq [dict get $device strip]
+                        && [dict get $other column] == [dict get $device column] + 1
+                        && [dict get $device right] eq [dict get $other left]
+                        && [dict get $device w] != [dict get $other w]} {
+                    incr steps
+                }
+            }
+        }
+    }
+    list [lsort -unique $refusals] [expr {$placed > 0}] $steps
+} -result {{{devices D and D share a n region at widths 0.42 and 0.56 um} {devices D and D share a n region at widths 0.56 and 0.42 um}} 1 0}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
