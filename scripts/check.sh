@@ -87,7 +87,7 @@ step "pin access" pin_access
 step "extraction" signoff extract signoff/geral.toml
 step "cell tests" tests tests/cells.test tests/schematic.test tests/pin_access.test
 step "planned cells" tests tests/planned.test
-step "bench tests" tests tests/leakage.test tests/reference.test
+step "bench tests" tests tests/leakage.test tests/reference.test tests/balance.test
 
 # SIGN-OFF
 echo "== open items (signoff/pending)"
