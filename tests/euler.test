@@ -450,6 +450,20 @@ test euler-7.9 {select keeps no entry twice} -body {
     list [names [geral::euler::select $entries 5]] [names [geral::euler::select [lreverse $entries] 5]]
 } -result {{a b c} {a b c}}
 
+# READ DRIVER FORM
+# geral_rdrv_4 is drawn as a NAND and NOR pre-driver with an output pair,
+# because its first candidate needs fewer gate columns than the folded
+# three-state of the same drive.
+proc first_columns {name} {
+    llength [dict get [lindex [geral::euler::search $::geral::cells($name)] 0] columns]
+}
+
+test euler-20.1 {the pre-driver form of geral_rdrv_4 needs fewer columns than the folded three-state} -body {
+    geral::load_cell geral_rdrv_4
+    source [file join $root tests cases geral_rdrv_4_folded.tcl]
+    list [first_columns geral_rdrv_4] [first_columns geral_rdrv_4_folded]
+} -result {12 22}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed

@@ -10,8 +10,10 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 |---|---|---|---|---|---|
 | geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 11 | 13.76 | dlxtp_1 (15.01) |
 | geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 17 | 21.27 | dlxtp_1 plus ebufn_1 (25.02) |
+| geral_rdrv_4 | read-bitline driver of drive 4, Z = !A while RE is high | A, RE, REB, Z | 18 | 22.52 | ebufn_4 (16.27) |
+| geral_camx_1 | storage bit with an XNOR compare in AOI22 form, MATCH = !(Q & SLB \| !Q & SL) | D, WE, WEB, SL, SLB, MATCH | 22 | 27.53 | dlxtp_1 plus xnor2_1 (23.77) |
 
-Every cell also has VPWR, VGND, VPB and VNB. WEB and REB are driven from outside and must be the complements of WE and RE. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other eight cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells).
+Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_rdrv_4 and geral_camx_1 are over their area bounds, and both misses are in `signoff/pending`.
 
 Both bits hold their state with pfet_01v8 at L = 0.18 um, so that they leak about as little as the kit's hvt cells. In the same run, at tt, the worst held state of geral_latbit_1 drew 7.6 pA against 6.9 pA for dlxtp_1, and geral_latrd_1 drew 5.9 pA against 8.4 pA for dlxtp_1 driving an ebufn_1 that is off (`bench/leakage`). While its read port drives Z low, latrd_1 draws about 205 pA, because the read port's pfets keep L = 0.15 um.
 
@@ -50,9 +52,10 @@ A description names the pins, the legal input pairs and the stages. A stage driv
 | static | `pulldown`, a series-parallel expression such as `A*B + C*(D+E)` | the pull-down, and its dual as the pull-up, each in the series order that the placer picks |
 | tristate | `data`, `enable`, `enable_bar` | enable next to the output and data next to the rail, in both strips |
 | tgate | `input`, `select`, `select_bar` | an nfet and a pfet in parallel |
+| pair | `pullup`, `pulldown` | one pfet from VPWR gated by `pullup` and one nfet to VGND gated by `pulldown`, which a pre-driver turns on one at a time |
 | tie | `rail` (VGND or VPWR) | none; the gates that read the net are joined to the rail by one li1 contact |
 
-A stage is sized at the cell's drive unless it has `size min`, which gives every device the reference width (n 0.42 um, p 0.86 um). `wn` and `wp` set a width directly. Lengths are those of the reference inverter (n 0.18 um, p 0.15 um) unless `ln` or `lp` sets another from 0.15 to 0.20 um. A width over the finger limit (n 0.65 um, p 0.865 um) is split into equal fingers, which are parallel devices sharing both nodes, so a folded stack shares its middle node. `stacks separate` repeats the whole network of a static or three-state stage once for each finger instead, each copy with inner nodes of its own; geral_latrd_1's read port is drawn so.
+A stage is sized at the cell's drive unless it has `size min`, which gives every device the reference width (n 0.42 um, p 0.86 um). A device in a stack of N takes N times the reference width, as the lecture's equivalent inverter has it, unless the stage has `series measured`, which takes the stack factor that `bench/reference` measured in place of N (see Reference bench). `wn` and `wp` set a width directly. Lengths are those of the reference inverter (n 0.18 um, p 0.15 um) unless `ln` or `lp` sets another from 0.15 to 0.20 um. A width over the finger limit (n 0.65 um, p 0.865 um) is split into equal fingers, which are parallel devices sharing both nodes, so a folded stack shares its middle node. `stacks separate` repeats the whole network of a static or three-state stage once for each finger instead, each copy with inner nodes of its own; geral_latrd_1's read port is drawn so.
 
 A description stops the build, with an error naming the cell and the stage, and nothing is written, when it has an unknown stage kind or option, a repeated option, a garbled expression, a width or length that is not a number or is out of range, a width with no legal finger split (n 0.66 um, for example), a pin that is never connected, named twice, named after a supply or given a direction other than input or output, a static or tie stage that shares its net, a stage that drives an input pin, a supply or a net that nothing reads, or a name in `legal`, `latch` or `three_state` that is not a pin.
 
@@ -66,12 +69,45 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 - Every connection between the strips is an li1 riser through the channel at a contact slot, and the pads beside a riser move 0.34 um away from it. A riser next to a pad of its own net joins it by an li1 bar. A net whose n and p regions share a slot takes a riser there, and an output met in three or more regions takes a riser at each.
 - Pads and risers of one net that li1 does not already join may take an li1 strap from y = 1.495 to 1.665, above the pad row, where no riser of another net stands between them. A pin pad under another net's strap stays below it and holds only its 1.19 crossing.
 - Internal met1 keeps to three tracks: y = 0.51 on the n contacts, 0.85 in the channel and 2.21 on the p contacts, and it steps only between the first two. The tracks at 1.19, 1.53 and 1.87 stay free over the whole cell. Met1 never lies over another net's pin pad, tab, bar or input riser. An output's riser spans every track, so met1 may cross it on the internal tracks, as in geral_latrd_1 (a listed miss in `tests/misses`).
+- Neighbouring devices of one strip share a diffusion region only at equal widths. Between two gates 0.48 um apart a step could not keep the wider device's diffusion 0.25 um past its gate (poly.7) and the narrower gate's poly 0.075 um from the wider diffusion (poly.4), so the placer refuses such an order and the search takes another.
 - Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. A pin whose li1 still holds no crossing has the pad or riser that is cheapest to move moved onto a track.
 - hvtp covers y = 2.53 to 2.91 over the width, overhanging the top edge, with a leg 0.38 um wide at each side edge from y = 2.34. The legs are our addition to the plan's strip: where a kit cell abuts the strip alone with nothing above, the two meet over 0.19 um only, which the kit's KLayout deck reports as hvtp.1. Every pfet gate keeps 0.18 um from hvtp (hvtp.4), so the first and last gates are 0.65 um from the side edges.
 
 Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. It also lays both strips stage by stage alike, every stage by itself, in every order and turn of the stages. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
 
 The router works in rounds over all kept orders. An order that fails gives the net that failed the first claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
+
+## Read driver and compare bit
+
+geral_rdrv_4 is a NAND and NOR pre-driver with a plain output pair. Inverted A goes to a NAND with RE, which pulls the output pfet's gate low, and to a NOR with REB, which pulls the output nfet's gate high, so the pair is off while RE is low. The Euler search gives this form 12 gate columns, and the folded three-state of drive 4 (`tests/cases/geral_rdrv_4_folded.tcl`) 22, because every device of its stack of two is 8 times the reference (6 n and 8 p fingers an input), and `tests/euler.test` holds the two counts. The pre-driver form builds in 18 sites, and the folded three-state built in 25 before it was replaced. The pre-driver is of minimum devices, and its nfets are widened from 0.42 to 0.56 um to match the output's nfet fingers, because the generator draws no width step inside a strip.
+
+geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, whose nfets have no legal split into two fingers of at least 0.42 um. The nfets are therefore one finger at the strip limit of 0.65 um, and the pfets keep W/N in two fingers of 0.86 um.
+
+## Benches
+
+The reference bench (`bench/reference/reference.sh`) measures the reference inverter in an FO4 chain at the three corners, and the series factor of stacks of two and three devices at tt, with every input of the stack switching at once. The factor is the width multiple at which a stack has the delay of one reference device into the same load, found by bisection. `--write` rewrites `geral/stack_factors.tcl`, which the sizing reads for stages with `series measured`. The figures below are those of the run that wrote the committed file.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| reference inverter tr/tf | 0.956 | 0.886 | 1.094 |
+
+| Stack | n | p | W/N |
+|---|---|---|---|
+| two devices | 1.869 | 2.783 | 2 |
+| three devices | 2.972 | 4.819 | 3 |
+
+The n stacks are close to the lecture's W/N, and the p stacks are much slower than it predicts.
+
+The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the commit that last changed this table, the imbalances were as follows.
+
+| Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Worst arc at tt |
+|---|---|---|---|---|
+| geral_latbit_1 | 1.278 | 1.153 | 1.362 | D to Q, fall over rise |
+| geral_latrd_1 | 1.210 | 1.080 | 1.357 | D to Z, rise over fall |
+| geral_rdrv_4 | 1.252 | 1.193 | 1.295 | RE to Z enable, fall over rise |
+| geral_camx_1 | 1.093 | 1.146 | 1.276 | WE to MATCH, rise over fall |
+
+The limits are 1.2 at tt and 1.5 at ss and ff. The misses at tt are rows of `signoff/pending`.
 
 ## Planned cells
 
@@ -81,21 +117,18 @@ The router works in rounds over all kept orders. An order that fails gives the n
 |---|---|---|---|---|---|---|---|
 | geral_rdmux2i_2 | 6 | 12 | 15.01 | 13.76 | 1.09 | 4.2 s | pass |
 | geral_rdrv_2 | 11 | 15 | 18.77 | 11.26 | 1.67 | 9.1 s | pass |
-| geral_rdrv_4 | 22 | 25 | 31.28 | 16.27 | 1.92 | 8.6 s | pass |
 | geral_rom0_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.4 s | pass |
 | geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.3 s | pass |
 | geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 2.6 s | pass |
 | geral_wlnand3_2 | 12 | 16 | 20.02 | 10.01 | 2.00 | 21.2 s | pass |
-| geral_camx_1 | 15 counted | none | | 23.77 | | 70.2 s to the refusal | |
 
 Every cell that builds is over its bound:
 
-- A three-state of drive X is a stack of two, so each device is 2X times the reference: rdrv_2 has 3 n and 4 p fingers on each input and rdrv_4 6 and 8. Its enables (RE on the n side, REB on the p side) take half columns of their own. The ROM bits are three-states of drive 1, whose 0.84 um nfets need two fingers each.
+- A three-state of drive X is a stack of two, so each device is 2X times the reference: rdrv_2 has 3 n and 4 p fingers on each input. Its enables (RE on the n side, REB on the p side) take half columns of their own. The ROM bits are three-states of drive 1, whose 0.84 um nfets need two fingers each.
 - geral_wldrv_4 is two stages of drive 4 (WLB and WL), where the kit's inv_4 is one.
 - The NAND3 of drive 2 needs 2.52 um of nfet on each input (four fingers of 0.63 um) by the equivalent-inverter method, where the kit's nand3_2 has 1.3 um. Its fingers are laid side by side, so the two inner nodes each meet the n strip in several regions and are joined in met1.
 - geral_rdmux2i_2 is laid stage by stage, with a break on each side of its inverter, so that the transmission gates' output reaches the inverter's pads in li1 and S and SB can pass along the cell in met1. The breaks cost the sites over the kit's mux2i_2.
 
-geral_camx_1 finds no routed plan. Its AOI22 of drive 1 has two fingers on every device, so its inner nodes meet both strips in several regions, and q and m must reach the AOI22 from the storage loop over the same three met1 tracks and one strap track. The AOI22 alone, with q and m as pins, routes at 14 sites. camx_1 is a listed miss of `tests/planned.test`.
 
 ## Tools
 
@@ -105,7 +138,7 @@ geral_camx_1 finds no routed plan. Its AOI22 of drive 1 has two fingers on every
 | xschem 3.4 | schematics and their netlists |
 | signoff | DRC, abutment, LVS, extraction, LEF, originality, logic, benches and the sign-off verdict |
 | OpenROAD 26Q2 | pin access analysis on the sky130hd platform (`scripts/pin_access.tcl`) |
-| ngspice 45 | the leakage and reference benches |
+| ngspice 45 | the leakage, reference and balance benches |
 | tclsh 8.6 with tcltest | unit tests |
 
 ## Budgets
