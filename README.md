@@ -98,7 +98,7 @@ The reference bench (`bench/reference/reference.sh`) measures the reference inve
 
 The n stacks are close to the lecture's W/N, and the p stacks are much slower than it predicts.
 
-The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the commit that last changed this table, the imbalances were as follows.
+The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the CI of commit 3ef27cd, the imbalances were as follows.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Worst arc at tt |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The limits are 1.2 at tt and 1.5 at ss and ff. The misses at tt are rows of `sig
 
 ## Planned cells
 
-`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit 69b43ca, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the seven cells that build. The bound is the area of the kit cells each cell replaces.
+`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit 69b43ca, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that listed the seven cells that built then, geral_rdrv_4 among them. The CI run of commit 3ef27cd built the same sites. The bound is the area of the kit cells each cell replaces.
 
 | Cell | Gate columns | Sites | Area (um2) | Bound (um2) | Ratio | Build time | drc |
 |---|---|---|---|---|---|---|---|
