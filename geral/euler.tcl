@@ -7,6 +7,8 @@ namespace eval geral::euler {
     variable arrange_limit 4       ;# pieces of one trail laid in every order
     variable group_limit 64        ;# loop placements, and trails of each, for grouped trails
     variable staged_limit 24       ;# strip orders kept from trails laid stage by stage
+    variable pair_limit 2          ;# n and p trail pairs kept for each stage when both strips are laid alike
+    variable stage_trail_limit 1024 ;# grouped trails walked for each stage and strip before pairing
 }
 
 # TRAILS
@@ -14,7 +16,9 @@ namespace eval geral::euler {
 # search raises the number of breaks allowed until some trail completes.
 # A trail is a list of steps {id from to}, with {break} between pieces.
 # Fingers of one device are the same edge drawn again, so only the first
-# unused one is tried at each step.
+# unused one is tried at each step. A piece keeps one device width, since
+# the placer refuses a width step between two gates, so a walk goes on only
+# over edges as wide as the one before.
 
 proc geral::euler::trails {edges {limit {}}} {
     variable trail_limit
@@ -66,7 +70,7 @@ proc geral::euler::trails_with {edges breaks {limit {}}} {
     }]
 }
 
-proc geral::euler::Walk {edges node used trail breaksLeft foundVar countVar limit} {
+proc geral::euler::Walk {edges node used trail breaksLeft foundVar countVar limit {width {}}} {
     upvar 1 $foundVar found $countVar count
     if {$count >= $limit} {
         return
@@ -92,14 +96,18 @@ proc geral::euler::Walk {edges node used trail breaksLeft foundVar countVar limi
         } else {
             continue
         }
+        set step [Width $edge]
+        if {$width ne {} && $step != $width} {
+            continue
+        }
         set moved 1
-        set key [list [dict get $edge gate] $a $b]
+        set key [list [dict get $edge gate] $a $b $step]
         if {[dict exists $tried $key]} {
             continue
         }
         dict set tried $key 1
         Walk $edges $next [linsert $used end $id] [linsert $trail end [list $id $node $next]] \
-            $breaksLeft found count $limit
+            $breaksLeft found count $limit $step
     }
     if {!$moved && $breaksLeft > 0 && $trail ne {}} {
         foreach start [Nodes $edges $used] {
@@ -107,6 +115,14 @@ proc geral::euler::Walk {edges node used trail breaksLeft foundVar countVar limi
                 found count $limit
         }
     }
+}
+
+# An edge without a width counts as 0, so such edges walk on together
+proc geral::euler::Width {edge} {
+    if {[dict exists $edge w]} {
+        return [dict get $edge w]
+    }
+    return 0
 }
 
 proc geral::euler::Nodes {edges {used {}}} {
@@ -171,7 +187,7 @@ proc geral::euler::order_trail {edges order} {
         return {}
     }
     set best {}
-    OrderWalk $edges $order 0 {} {} {} 0 best
+    OrderWalk $edges $order 0 {} {} {} 0 best {}
     return $best
 }
 
@@ -183,7 +199,7 @@ proc geral::euler::order_breaks {edges order} {
     return [lindex $best 0]
 }
 
-proc geral::euler::OrderWalk {edges order position node used trail breaks bestVar} {
+proc geral::euler::OrderWalk {edges order position node used trail breaks bestVar width} {
     upvar 1 $bestVar best
     if {$best ne {} && $breaks >= [lindex $best 0]} {
         return
@@ -202,15 +218,17 @@ proc geral::euler::OrderWalk {edges order position node used trail breaks bestVa
         }
         set a [dict get $edge a]
         set b [dict get $edge b]
-        if {[dict exists $tried [list $a $b]]} {
+        set step [Width $edge]
+        if {[dict exists $tried [list $a $b $step]]} {
             continue
         }
-        dict set tried [list $a $b] 1
+        dict set tried [list $a $b $step] 1
         set nextUsed [linsert $used end $id]
-        if {$node eq $a} {
-            OrderWalk $edges $order $next $b $nextUsed [linsert $trail end [list $id $a $b]] $breaks best
-        } elseif {$node eq $b} {
-            OrderWalk $edges $order $next $a $nextUsed [linsert $trail end [list $id $b $a]] $breaks best
+        set same [expr {$width eq {} || $step == $width}]
+        if {$node eq $a && $same} {
+            OrderWalk $edges $order $next $b $nextUsed [linsert $trail end [list $id $a $b]] $breaks best $step
+        } elseif {$node eq $b && $same} {
+            OrderWalk $edges $order $next $a $nextUsed [linsert $trail end [list $id $b $a]] $breaks best $step
         } else {
             set cost $breaks
             set base $trail
@@ -218,8 +236,8 @@ proc geral::euler::OrderWalk {edges order position node used trail breaks bestVa
                 incr cost
                 lappend base break
             }
-            OrderWalk $edges $order $next $b $nextUsed [linsert $base end [list $id $a $b]] $cost best
-            OrderWalk $edges $order $next $a $nextUsed [linsert $base end [list $id $b $a]] $cost best
+            OrderWalk $edges $order $next $b $nextUsed [linsert $base end [list $id $a $b]] $cost best $step
+            OrderWalk $edges $order $next $a $nextUsed [linsert $base end [list $id $b $a]] $cost best $step
         }
     }
 }
@@ -369,6 +387,7 @@ proc geral::euler::strip_variants {description strip} {
 proc geral::euler::search {description} {
     variable candidate_limit
     variable staged_limit
+    variable pair_limit
     variable sequence_limit
     variable walk_limit
     variable aligned [dict create]
@@ -493,6 +512,49 @@ proc geral::euler::search {description} {
             lappend entries [Candidate $nEntry [dict get $strips p staged $key] $pins 1]
         }
     }
+
+    # Stages laid from trail pairs that suit each other, for the variants
+    # whose pairs take the fewest columns, up to pair_limit variants with
+    # pairs of their own
+    set found {}
+    foreach nEdges [dict get $strips n variants] {
+        foreach pEdges [dict get $strips p variants] {
+            set pairs [stage_pairs $nEdges $pEdges]
+            if {$pairs ne {}} {
+                lappend found [list [lindex $pairs 0] $nEdges $pEdges [lindex $pairs 1]]
+            }
+        }
+    }
+    set found [lsort -integer -index 0 $found]
+    set kept {}
+    set signatures {}
+    foreach item $found {
+        lassign $item columns nEdges pEdges pairs
+        if {$columns > [lindex $found 0 0] || [llength $kept] >= $pair_limit} {
+            break
+        }
+        set signature [dict values [dict map {stage list} $pairs {
+            lmap pair $list {list [Signature $nEdges [lindex $pair 0]] [Signature $pEdges [lindex $pair 1]]}
+        }]]
+        if {$signature ni $signatures} {
+            lappend signatures $signature
+            lappend kept $item
+        }
+    }
+    foreach item $kept {
+        lassign $item columns nEdges pEdges pairs
+        set parts [dict create n [dict map {stage list} $pairs {lmap pair $list {lindex $pair 0}}] \
+            p [dict map {stage list} $pairs {lmap pair $list {lindex $pair 1}}]]
+        set laid [dict create]
+        foreach strip {n p} edges [list $nEdges $pEdges] {
+            dict set laid $strip [dict create {*}[staged $edges [dict get $parts $strip]]]
+        }
+        dict for {key nTrail} [dict get $laid n] {
+            if {[dict exists $laid p $key]} {
+                lappend entries [Candidate [list $nEdges $nTrail] [list $pEdges [dict get $laid p $key]] $pins 1]
+            }
+        }
+    }
     lappend lists [select $entries $staged_limit]
 
     set result {}
@@ -508,7 +570,10 @@ proc geral::euler::search {description} {
                 continue
             }
             dict set seen $key 1
+            set written [expr {[lindex [dict get $entry n] 0] eq [lindex [dict get $strips n variants] 0]
+                && [lindex [dict get $entry p] 0] eq [lindex [dict get $strips p variants] 0]}]
             lappend result [dict create breaks [dict get $entry breaks] columns [dict get $entry columns] \
+                written $written \
                 split [dict get $entry split] density [dict get $entry density] \
                 crossings [dict get $entry crossings] \
                 n [dict create edges [lindex [dict get $entry n] 0] trail [lindex [dict get $entry n] 1]] \
@@ -519,10 +584,15 @@ proc geral::euler::search {description} {
 }
 
 # The kept orders are routed narrowest first, so that the first plan to
-# route bounds the rest; equal widths keep their rank
+# route bounds the rest. Among equal widths the series order of the
+# description comes first, because it is the order the schematic draws,
+# and the rest keep their rank.
 proc geral::euler::narrow_first {entries} {
-    set keyed [lmap entry $entries {list [llength [dict get $entry columns]] $entry}]
-    return [lmap item [lsort -integer -index 0 $keyed] {lindex $item 1}]
+    set keyed [lmap entry $entries {
+        set written [expr {[dict exists $entry written] && [dict get $entry written]}]
+        list [llength [dict get $entry columns]] [expr {!$written}] $entry
+    }]
+    return [lmap item [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] {lindex $item 2}]
 }
 
 # GROUPED TRAILS
@@ -539,11 +609,12 @@ proc geral::euler::grouped {edges {want {}}} {
     }
     set groups [dict create]
     foreach edge $edges {
-        dict lappend groups [list [dict get $edge gate] [dict get $edge a] [dict get $edge b]] [dict get $edge id]
+        dict lappend groups [list [dict get $edge gate] [dict get $edge a] [dict get $edge b] [Width $edge]] \
+            [dict get $edge id]
     }
     set choices [list {}]
     dict for {key ids} $groups {
-        lassign $key gate a b
+        lassign $key gate a b width
         set ends [expr {[llength $ids] % 2 ? [list [list $a $b]] : [list [list $a $a] [list $b $b]]}]
         set next {}
         foreach choice $choices {
@@ -563,7 +634,7 @@ proc geral::euler::grouped {edges {want {}}} {
         set super {}
         foreach key $keys end $choice index [Indices [llength $keys]] {
             lassign $end from to
-            lappend super [dict create id $index gate [lindex $key 0] a $from b $to]
+            lappend super [dict create id $index gate [lindex $key 0] a $from b $to w [lindex $key 3]]
         }
         foreach trail [trails $super $each] {
             set expanded {}
@@ -594,7 +665,7 @@ proc geral::euler::grouped {edges {want {}}} {
 # made it, as a flat list of key and trail, so that the two strips can be
 # laid stage by stage alike.
 
-proc geral::euler::staged {edges} {
+proc geral::euler::staged {edges {given {}}} {
     variable arrange_limit
     set units [dict create]
     foreach edge $edges {
@@ -603,21 +674,24 @@ proc geral::euler::staged {edges} {
     if {[dict size $units] < 2 || [dict size $units] > $arrange_limit} {
         return {}
     }
-    # two of the best grouped trails of a stage with fingers, one otherwise
+    # two of the best grouped trails of a stage with fingers, one otherwise,
+    # unless the trails of each stage are given
     set parts {}
     dict for {stage list} $units {
+        if {$given ne {}} {
+            lappend parts [dict get $given $stage]
+            continue
+        }
         set gates [lmap edge $list {list [dict get $edge gate] [dict get $edge a] [dict get $edge b]}]
         set choices [expr {[llength [lsort -unique $gates]] < [llength $gates] ? 2 : 1}]
         set trails [grouped $list $choices]
-        set least [breaks [lindex $trails 0]]
-        lappend parts [lmap trail $trails {
-            if {[breaks $trail] > $least} {
-                continue
-            }
-            set trail
-        }]
+        lappend parts [Least $trails]
     }
     set stages [dict keys $units]
+    set widths [dict create]
+    foreach edge $edges {
+        dict set widths [dict get $edge id] [Width $edge]
+    }
     set result {}
     foreach order [Permutations [Indices [llength $parts]]] {
         set partial [list {{} {}}]
@@ -629,7 +703,7 @@ proc geral::euler::staged {edges} {
                 foreach part [lindex $parts $index] {
                     foreach turn {0 1} turned [list $part [ReversedTrail $part]] {
                         lappend next [list [linsert $key end [lindex $stages $index] $choice $turn] \
-                            [Chained $trail $turned]]
+                            [Chained $trail $turned $widths]]
                     }
                     incr choice
                 }
@@ -643,17 +717,99 @@ proc geral::euler::staged {edges} {
     return $result
 }
 
+proc geral::euler::Least {trails} {
+    set least [breaks [lindex $trails 0]]
+    return [lmap trail $trails {
+        if {[breaks $trail] > $least} {
+            continue
+        }
+        set trail
+    }]
+}
+
+# STAGE PAIRS
+# For each stage, the n and p grouped trails that align into the fewest
+# columns, then split the fewest pads, then leave the fewest regions of
+# signal nets, as a dict of stage and up to pair_limit pairs {n p}, with
+# the columns that the best pairs take in all: {columns pairs}. A stage
+# with devices in one strip only gives {}.
+
+proc geral::euler::stage_pairs {nEdges pEdges} {
+    variable pair_limit
+    variable stage_trail_limit
+    set units [dict create]
+    foreach edge [concat $nEdges $pEdges] {
+        dict lappend units [dict get $edge stage] [dict get $edge strip] $edge
+    }
+    set total 0
+    set pairs [dict create]
+    dict for {stage list} $units {
+        set byStrip [dict create n {} p {}]
+        foreach {strip edge} $list {
+            dict lappend byStrip $strip $edge
+        }
+        if {[dict get $byStrip n] eq {} || [dict get $byStrip p] eq {}} {
+            return {}
+        }
+        foreach strip {n p} {
+            set distinct [dict create]
+            foreach trail [Least [grouped [dict get $byStrip $strip] $stage_trail_limit]] {
+                set sequence [labels [dict get $byStrip $strip] $trail]
+                if {![dict exists $distinct $sequence]} {
+                    dict set distinct $sequence $trail
+                }
+            }
+            set found($strip) $distinct
+        }
+        set scored {}
+        dict for {nSequence nTrail} $found(n) {
+            dict for {pSequence pTrail} $found(p) {
+                set columns [align $nSequence $pSequence 1]
+                lappend scored [list [llength $columns] [split_pads $columns] \
+                    [expr {[SignalRegions $nTrail] + [SignalRegions $pTrail]}] [list $nTrail $pTrail]]
+            }
+        }
+        foreach index {2 1 0} {
+            set scored [lsort -integer -index $index $scored]
+        }
+        incr total [lindex $scored 0 0]
+        dict set pairs $stage [lmap item [lrange $scored 0 [expr {$pair_limit - 1}]] {lindex $item 3}]
+    }
+    return [list $total $pairs]
+}
+
+# Regions of a trail on nets other than the rails
+proc geral::euler::SignalRegions {trail} {
+    set count 0
+    foreach piece [pieces $trail] {
+        set nodes [list [lindex $piece 0 1]]
+        foreach step $piece {
+            lappend nodes [lindex $step 2]
+        }
+        foreach node $nodes {
+            if {$node ni {VGND VPWR}} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
 proc geral::euler::ReversedTrail {trail} {
     return [Joined [lreverse [lmap piece [pieces $trail] {Reversed $piece}]]]
 }
 
 # One trail after another, with a break unless the first ends where the
-# second begins
-proc geral::euler::Chained {first second} {
+# second begins with a device of the same width
+proc geral::euler::Chained {first second {widths {}}} {
     if {$first eq {}} {
         return $second
     }
-    if {[lindex $first end 2] eq [lindex $second 0 1]} {
+    set same 1
+    if {$widths ne {}} {
+        set same [expr {[dict get $widths [lindex $first end 0]] == [dict get $widths [lindex $second 0 0]]}]
+    }
+    if {$same && [lindex $first end 2] eq [lindex $second 0 1]} {
         return [concat $first $second]
     }
     return [concat $first [list break] $second]

@@ -464,6 +464,73 @@ test euler-20.1 {the pre-driver form of geral_rdrv_4 needs fewer columns than th
     list [first_columns geral_rdrv_4] [first_columns geral_rdrv_4_folded]
 } -result {12 22}
 
+# WIDTH STEPS IN TRAILS
+# Two nfets on one VGND node, at equal and at unequal widths
+proc step_edges {first second} {
+    list [dict create id a gate A a x b VGND w $first] [dict create id b gate B a VGND b y w $second]
+}
+
+test euler-21.1 {a walk breaks where the width steps, and runs on where it does not} -body {
+    lmap widths {{0.42 0.42} {0.42 0.56} {0.56 0.42}} {
+        lsort -unique [lmap trail [geral::euler::trails [step_edges {*}$widths]] {geral::euler::breaks $trail}]
+    }
+} -result {0 1 1}
+
+test euler-21.2 {an order across a width step costs a break in either direction} -body {
+    lmap widths {{0.42 0.42} {0.42 0.56} {0.56 0.42}} {
+        list [geral::euler::order_breaks [step_edges {*}$widths] {A B}] \
+            [geral::euler::order_breaks [step_edges {*}$widths] {B A}]
+    }
+} -result {{0 0} {1 1} {1 1}}
+
+test euler-21.3 {stages are chained without a break only at one node and one width} -body {
+    set widths {a 0.42 b 0.56 c 0.42}
+    list [geral::euler::Chained {{a x VGND}} {{b VGND y}} $widths] \
+        [geral::euler::Chained {{a x VGND}} {{c VGND y}} $widths] \
+        [geral::euler::Chained {{a x VGND}} {{b VGND y}}]
+} -result {{{a x VGND} break {b VGND y}} {{a x VGND} {c VGND y}} {{a x VGND} {b VGND y}}}
+
+# STAGE PAIRS
+test euler-22.1 {the compare stage of geral_camx_1 pairs into eight columns with no split pad} -body {
+    set description [geral::load_cell geral_camx_1]
+    set nEdges [lindex [geral::euler::strip_variants $description n] 1]
+    set pEdges [lindex [geral::euler::strip_variants $description p] 1]
+    lassign [geral::euler::stage_pairs $nEdges $pEdges] columns pairs
+    lassign [lindex [dict get $pairs s4] 0] nTrail pTrail
+    set aligned [geral::euler::align [geral::euler::labels $nEdges $nTrail] [geral::euler::labels $pEdges $pTrail] 1]
+    list [llength $aligned] [geral::euler::split_pads $aligned] [dict size $pairs]
+} -result {8 0 4}
+
+test euler-22.2 {each stage keeps pair_limit pairs, and one more when the limit is one higher} -body {
+    set description [geral::load_cell geral_camx_1]
+    set nEdges [lindex [geral::euler::strip_variants $description n] 1]
+    set pEdges [lindex [geral::euler::strip_variants $description p] 1]
+    set saved $geral::euler::pair_limit
+    set counts {}
+    foreach limit {1 2} {
+        set geral::euler::pair_limit $limit
+        lappend counts [llength [dict get [lindex [geral::euler::stage_pairs $nEdges $pEdges] 1] s4]]
+    }
+    set geral::euler::pair_limit $saved
+    set counts
+} -result {1 2}
+
+test euler-22.3 {a stage with devices in one strip only gives no pairs} -body {
+    set nEdges [list [dict create id n1 gate A a Y b VGND strip n w 0.42 stage s1]]
+    set pEdges [list [dict create id p1 gate A a Y b VPWR strip p w 0.86 stage s2]]
+    geral::euler::stage_pairs $nEdges $pEdges
+} -result {}
+
+test euler-22.4 {an edge without a stage is refused} -body {
+    set nEdges [list [dict create id n1 gate A a Y b VGND strip n w 0.42]]
+    geral::euler::stage_pairs $nEdges {}
+} -returnCodes error -match glob -result {*stage*}
+
+test euler-22.5 {signal regions leave the rails out, at any place in the trail} -body {
+    list [geral::euler::SignalRegions {{a VGND x} {b x Y}}] [geral::euler::SignalRegions {{b Y x} {a x VGND}}] \
+        [geral::euler::SignalRegions {{a VGND x} break {b VGND y}}]
+} -result {2 2 2}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
