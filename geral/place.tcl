@@ -182,6 +182,9 @@ proc geral::place::PieceRegions {strip devices columns} {
 # A net with a p contact and anything else gets one riser at one of its
 # p contacts: where its n contact can share the slot first, then beside a
 # pad of its own, then the first. Its regions take their contacts there.
+# An extra entry {via NET SLOT} puts that riser at a slot that no other
+# net's contact holds instead, and the net's p contacts reach it along the
+# p row. This keeps a riser out from between the pads of another net.
 
 proc geral::place::Risers {plan extra} {
     set regions [dict get $plan regions]
@@ -194,7 +197,22 @@ proc geral::place::Risers {plan extra} {
     }
     set risers {}
     set taken {}
+    set moved [dict create]
+    foreach entry $extra {
+        if {[lindex $entry 0] eq "via"} {
+            lassign $entry -> net slot
+            if {$slot in $taken} {
+                error "[dict get $plan cell]: slot $slot holds two risers"
+            }
+            dict set moved $net $slot
+            lappend taken $slot
+            lappend risers [dict create net $net slot $slot]
+        }
+    }
     foreach net $nets {
+        if {[dict exists $moved $net]} {
+            continue
+        }
         set nSlots {}
         set pSlots {}
         set nCount 0
@@ -353,7 +371,7 @@ proc geral::place::Risers {plan extra} {
 
     foreach entry $extra {
         lassign $entry net slot
-        if {$net eq "prefer"} {
+        if {$net in {prefer via}} {
             continue
         }
         if {$slot in $taken} {
@@ -382,9 +400,9 @@ proc geral::place::Risers {plan extra} {
 # STRAPS
 # Pads and risers of one net that li1 does not already join are joined by
 # an li1 strap above the pad row, where no riser of another net crosses the
-# track between them and no other strap holds it. Straps of the preferred
-# nets are laid first, then shorter straps first. A strap ends on a pad or
-# a riser, as {kind index}.
+# track between them and no strap of another net holds it. Straps of one
+# net may meet. Straps of the preferred nets are laid first, then shorter
+# straps first. A strap ends on a pad or a riser, as {kind index}.
 
 proc geral::place::Straps {plan {preferred {}}} {
     set plan [PadColumns $plan]
@@ -449,7 +467,8 @@ proc geral::place::Straps {plan {preferred {}}} {
             }
         }
         foreach strap $straps {
-            if {[dict get $strap left] <= $right + 0.5 && $left <= [dict get $strap right] + 0.5} {
+            if {[dict get $strap net] ne $net && [dict get $strap left] <= $right + 0.5
+                    && $left <= [dict get $strap right] + 0.5} {
                 set blocked 1
             }
         }
@@ -487,11 +506,12 @@ proc geral::place::Join {groupVar a b} {
 # Slots and columns are laid from the left. A gate keeps the contact gap to
 # the slot beside it, and a riser keeps the riser gap to a pad beside it. A
 # pin pad off the li1 tracks takes a tab to a track within reach where its
-# neighbours leave room. A pin whose li1 then holds no track crossing has
-# the pad or riser that is cheapest to move moved, and the cell is laid
-# again, one pin at a time and a fixed number of times. A moved pad goes
-# only as far as a tab to the track needs, unless another net's riser on
-# its right leaves no room for the tab.
+# neighbours leave room. A pin whose li1 then holds no track crossing first
+# tries its pad on another column of its run, which costs no width, and
+# otherwise has the pad or riser that is cheapest to move moved. The cell
+# is laid again, one pin at a time and a fixed number of times. A moved pad
+# goes only as far as a tab to the track needs, unless another net's riser
+# on its right leaves no room for the tab.
 
 proc geral::place::Positions {plan} {
     variable snap_rounds
@@ -509,6 +529,12 @@ proc geral::place::Positions {plan} {
         if {$missing eq {}} {
             return $placed
         }
+        set shifted [ShiftedPad $plan $placed $moved $missing]
+        if {$shifted ne {}} {
+            set plan $shifted
+            continue
+        }
+
         # one pin a round, leftmost first, because a move shifts the rest
         set next {}
         foreach pin $missing {
@@ -521,6 +547,62 @@ proc geral::place::Positions {plan} {
         lappend moved [lindex $next 1]
     }
     error "[dict get $plan cell]: pins [join $missing {, }] reach no li1 track"
+}
+
+# The plan with one missing pin's pad on another column of its run, where
+# that gives the pin a track crossing, keeps every other pin's and widens
+# nothing; {} where no such column exists. A pad that a riser bar or a
+# strap reaches stays where it is.
+proc geral::place::ShiftedPad {plan placed moved missing} {
+    set ends {}
+    foreach strap [dict get $plan straps] {
+        lappend ends [list [dict get $strap net] {*}[dict get $strap from]] \
+            [list [dict get $strap net] {*}[dict get $strap to]]
+    }
+    set riserSlots [dict create]
+    foreach riser [dict get $plan risers] {
+        dict set riserSlots [dict get $riser slot] [dict get $riser net]
+    }
+    set before [dict keys [geral::route::pin_sites $placed]]
+    set pads [dict get $plan pads]
+    for {set index 0} {$index < [llength $pads]} {incr index} {
+        set pad [lindex $pads $index]
+        set net [dict get $pad net]
+        set column [dict get $pad column]
+        if {$net ni $missing || [llength [dict get $pad columns]] < 2 || [list $net pad $column] in $ends} {
+            continue
+        }
+        set barred 0
+        foreach slot [list [expr {$column - 1}] $column] {
+            if {[dict exists $riserSlots $slot] && [dict get $riserSlots $slot] eq $net} {
+                set barred 1
+            }
+        }
+        if {$barred} {
+            continue
+        }
+        foreach other [dict get $pad columns] {
+            if {$other == $column} {
+                continue
+            }
+            set trial [dict set plan pads [lreplace $pads $index $index [dict set pad column $other]]]
+            set laid [Sweep $trial $moved]
+            if {[dict get $laid sites] > [dict get $placed sites]} {
+                continue
+            }
+            set after [dict keys [geral::route::pin_sites $laid]]
+            set kept [expr {$net in $after}]
+            foreach pin $before {
+                if {$pin ni $after} {
+                    set kept 0
+                }
+            }
+            if {$kept} {
+                return $trial
+            }
+        }
+    }
+    return {}
 }
 
 # Pads sit on the column of their run beside a riser of their net, if any

@@ -394,7 +394,9 @@ proc geral::route::Neighbours {grid node} {
 # NETS
 # Each net grows a tree from its first terminal by breadth-first search,
 # one terminal at a time. Routed shapes are added to the shape index, so
-# later nets keep their spacing to earlier ones.
+# later nets keep their spacing to earlier ones. A terminal that is
+# reached lends the tree its other access nodes, because its li1 already
+# joins them; a path that leaves from one of those takes a cut there.
 
 proc geral::route::net {shapesVar grid net terminals} {
     upvar 1 $shapesVar shapes
@@ -409,6 +411,7 @@ proc geral::route::net {shapesVar grid net terminals} {
     if {$sources eq {}} {
         return 0
     }
+    set linked $sources
 
     while {$pending ne {}} {
         set targets [dict create]
@@ -419,7 +422,12 @@ proc geral::route::net {shapesVar grid net terminals} {
             }
             incr index
         }
-        set starts [expr {$tree eq {} ? $sources : $tree}]
+        set starts $tree
+        foreach node $linked {
+            if {$node ni $starts && [AccessOk $shapes $grid $net $node]} {
+                lappend starts $node
+            }
+        }
 
         # search
         array unset parent
@@ -458,7 +466,7 @@ proc geral::route::net {shapesVar grid net terminals} {
             lappend path $node
         }
         set first [lindex $path end]
-        if {$tree eq {}} {
+        if {$first ni $tree} {
             Add shapes [list $net mcon {*}[Cut $grid $first]]
             Add shapes [list $net m1 {*}[Pad $grid $first]]
         }
@@ -473,7 +481,9 @@ proc geral::route::net {shapesVar grid net terminals} {
                 lappend tree $node
             }
         }
-        set pending [lreplace $pending [dict get $targets $reached] [dict get $targets $reached]]
+        set terminal [dict get $targets $reached]
+        lappend linked {*}[dict get [lindex $pending $terminal] access]
+        set pending [lreplace $pending $terminal $terminal]
     }
     return [Fill shapes $net]
 }
@@ -575,10 +585,31 @@ proc geral::route::pin_sites {plan} {
 }
 
 # The sites kept free for a pin: both rows of one track where a track
-# offers both, else the first site
-proc geral::route::Kept {sites} {
-    set byX [dict create]
+# offers both, else the first site. Sites whose landings keep m1.2 from the
+# given landings of other nets' pads come first, so that a pin kept on a
+# riser does not close the pad beside it.
+proc geral::route::Kept {sites {avoid {}}} {
+    set clear {}
+    set close {}
     foreach site $sites {
+        set landing [Landing {*}$site]
+        set near 0
+        foreach rect $avoid {
+            if {[Distance $landing $rect] < $geral::tech::met1_space - 1e-9} {
+                set near 1
+            }
+        }
+        if {$near} {
+            lappend close $site
+        } else {
+            lappend clear $site
+        }
+    }
+    if {$clear eq {}} {
+        set clear $close
+    }
+    set byX [dict create]
+    foreach site $clear {
         dict lappend byX [lindex $site 0] $site
     }
     dict for {x list} $byX {
@@ -586,7 +617,7 @@ proc geral::route::Kept {sites} {
             return $list
         }
     }
-    return [lrange $sites 0 0]
+    return [lrange $clear 0 0]
 }
 
 proc geral::route::OnTrack {x} {
@@ -628,8 +659,18 @@ proc geral::route::wires {plan} {
 
     # the rails lie beyond m1.2 of every internal row, so they are left out
     set reserved {}
+    set padLandings [dict create]
+    foreach pad [dict get $plan pads] {
+        dict lappend padLandings [dict get $pad net] [Landing [dict get $pad x] $geral::tech::row_channel]
+    }
     dict for {net sites} [pin_sites $plan] {
-        foreach site [Kept $sites] {
+        set avoid {}
+        dict for {other landings} $padLandings {
+            if {$other ne $net && ![dict exists $plan pins $other]} {
+                lappend avoid {*}$landings
+            }
+        }
+        foreach site [Kept $sites $avoid] {
             lappend reserved [list $net pin {*}[Landing {*}$site]]
         }
     }

@@ -8,13 +8,17 @@ namespace eval geral::views {
 # Strip orders are routed best first, in rounds. In each round every open
 # order is routed once. Where a net cannot be routed, the next round gives
 # that net the first claim on the strap track, or where it has it already,
+# a move of another net's riser that stands across its strap track, then
 # a riser of that net (or, where it has no room, of another net that
 # failed) beside one of its pads or contacts. An order
 # closes at its first routed plan, when it has no riser left to add, or
 # when its plan is no narrower than the best, because a riser only widens
-# it. After each round only the orders that left the fewest nets unrouted
-# go on. The narrowest routed plan is kept. Attempts are counted over all
-# orders and rounds and stop at the attempt limit.
+# it. A plan as wide as the best is still routed where it keeps the series
+# order of the description and the best does not, because that is the
+# order the schematic draws. After each round only the orders that left
+# the fewest nets unrouted go on. The narrowest routed plan is kept.
+# Attempts are counted over all orders and rounds and stop at the attempt
+# limit.
 
 proc geral::views::layout {name} {
     variable attempt_limit
@@ -29,6 +33,7 @@ proc geral::views::layout {name} {
     set failed [dict create]
     set refusal {}
     set best {}
+    set bestWritten 0
     for {set round 0} {$round <= $round_limit && $open ne {} && $attempts < $attempt_limit} {incr round} {
         set next {}
         foreach entry $open {
@@ -41,7 +46,9 @@ proc geral::views::layout {name} {
                 set refusal $plan
                 continue
             }
-            if {$best ne {} && [dict get $plan sites] >= [dict get $best plan sites]} {
+            set written [expr {[dict exists $entry candidate written] && [dict get $entry candidate written]}]
+            if {$best ne {} && ([dict get $plan sites] > [dict get $best plan sites]
+                    || ([dict get $plan sites] == [dict get $best plan sites] && ($bestWritten || !$written)))} {
                 continue
             }
             set routed [geral::route::wires $plan]
@@ -53,18 +60,28 @@ proc geral::views::layout {name} {
                         set first $attempts
                     }
                     set best $result
+                    set bestWritten $written
                 }
                 continue
             }
             dict incr failed [dict get $routed failed]
             dict set entry left [expr {[dict get $routed nets] - [dict get $routed routed]}]
 
-            # the failed net first takes the strap track, then risers
-            if {[list prefer [dict get $routed failed]] ni $extra} {
-                lappend next [dict set entry extra [linsert $extra end [list prefer [dict get $routed failed]]]]
+            # the failed net first takes the strap track, then the other
+            # nets that failed in this round, most failures first, then risers
+            set unpreferred {}
+            foreach net [concat [list [dict get $routed failed]] \
+                    [dict keys [lsort -integer -decreasing -stride 2 -index 1 [dict get $routed failures]]]] {
+                if {[list prefer $net] ni $extra && $net ni $unpreferred} {
+                    lappend unpreferred $net
+                }
+            }
+            if {$unpreferred ne {}} {
+                lappend next [dict set entry extra [linsert $extra end [list prefer [lindex $unpreferred 0]]]]
                 continue
             }
-            set options [RiserOptions $plan [dict get $routed failed]]
+            set options [concat [BlockerMoves $description [dict get $entry candidate] $extra $plan \
+                [dict get $routed failed]] [RiserOptions $plan [dict get $routed failed]]]
             foreach {other times} [lsort -integer -decreasing -stride 2 -index 1 [dict get $routed failures]] {
                 if {$options eq {}} {
                     set options [RiserOptions $plan $other]
@@ -100,7 +117,78 @@ proc geral::views::Failures {failed refusal} {
     return "nets that could not be routed, with their failures: [join $words {, }]"
 }
 
-# Slots for one more riser of a net: beside its pads, then at its contacts
+# Moves that clear a net's strap track: another net's first riser that
+# stands at its p contact between the net's pads and risers, and crosses
+# the track, may move to the nearest slot on either side that no other
+# net's contact holds, as {via NET SLOT}. The two moves are planned and
+# the narrower comes first.
+proc geral::views::BlockerMoves {description candidate extra plan net} {
+    set places {}
+    foreach pad [dict get $plan pads] {
+        if {[dict get $pad net] eq $net} {
+            lappend places [dict get $pad column]
+        }
+    }
+    foreach riser [dict get $plan risers] {
+        if {[dict get $riser net] eq $net} {
+            lappend places [expr {[dict get $riser slot] + 0.5}]
+        }
+    }
+    if {[llength $places] < 2} {
+        return {}
+    }
+    set low [tcl::mathfunc::min {*}$places]
+    set high [tcl::mathfunc::max {*}$places]
+    set used [geral::route::slot_contacts $plan]
+    set taken [lmap riser [dict get $plan risers] {dict get $riser slot}]
+
+    set moves {}
+    foreach riser [dict get $plan risers] {
+        set other [dict get $riser net]
+        set slot [dict get $riser slot]
+        if {$other in [list $net VGND VPWR] || $slot + 0.5 <= $low || $slot + 0.5 >= $high
+                || ![dict exists $used p,$slot] || [dict get $used p,$slot] ne $other
+                || ![geral::place::Crosses $plan $riser]} {
+            continue
+        }
+        set moved 0
+        foreach entry $extra {
+            if {[lindex $entry 0] eq "via" && [lindex $entry 1] eq $other} {
+                set moved 1
+            }
+        }
+        if {$moved} {
+            continue
+        }
+        foreach {start step} [list [expr {int(ceil($low - 0.5)) - 1}] -1 [expr {int(floor($high - 0.5)) + 1}] 1] {
+            for {set to $start} {$to >= -1 && $to < [dict get $plan count]} {incr to $step} {
+                if {$to in $taken} {
+                    continue
+                }
+                set free 1
+                foreach strip {n p} {
+                    if {[dict exists $used $strip,$to] && [dict get $used $strip,$to] ne $other} {
+                        set free 0
+                    }
+                }
+                if {!$free} {
+                    continue
+                }
+                set move [list via $other $to]
+                if {![catch {geral::place::plan $description $candidate [linsert $extra end $move]} trial]} {
+                    lappend moves [list [dict get $trial sites] $move]
+                }
+                break
+            }
+        }
+    }
+    return [lmap item [lsort -integer -index 0 $moves] {lindex $item 1}]
+}
+
+# Slots for one more riser of a net: beside its pads, then at its contacts.
+# Last come slots that no other net's contact holds in either strip, to
+# which the net's first riser may move and reach its p contacts along the
+# p row, as {via NET SLOT}, nearest first.
 proc geral::views::RiserOptions {plan net} {
     set taken [lmap riser [dict get $plan risers] {dict get $riser slot}]
     set options {}
@@ -131,6 +219,34 @@ proc geral::views::RiserOptions {plan net} {
         if {$blocked < 2} {
             lappend result [list $net $slot]
         }
+    }
+
+    set own [lmap riser [dict get $plan risers] {
+        if {[dict get $riser net] ne $net} {
+            continue
+        }
+        dict get $riser slot
+    }]
+    if {$own eq {} || ![dict exists $used p,[lindex $own 0]] || [dict get $used p,[lindex $own 0]] ne $net} {
+        return $result
+    }
+    set vias {}
+    for {set slot -1} {$slot < [dict get $plan count]} {incr slot} {
+        if {$slot in $taken} {
+            continue
+        }
+        set free 1
+        foreach strip {n p} {
+            if {[dict exists $used $strip,$slot] && [dict get $used $strip,$slot] ne $net} {
+                set free 0
+            }
+        }
+        if {$free} {
+            lappend vias [list [expr {abs($slot - [lindex $own 0])}] [list via $net $slot]]
+        }
+    }
+    foreach item [lsort -integer -index 0 $vias] {
+        lappend result [lindex $item 1]
     }
     return $result
 }

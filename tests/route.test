@@ -270,13 +270,36 @@ geral::cell test_width_step {
     stage Y static {pulldown x wn 0.56}
 }
 
-test route-9.1 {a region between nfets of 0.42 and 0.56 um is refused in both orders, and other orders are placed} -body {
+# A candidate from trails given as steps, in the form the search returns
+proc stepped_candidate {description nTrail pTrail} {
+    foreach strip {n p} {
+        set edges($strip) [lindex [geral::euler::strip_variants $description $strip] 1]
+    }
+    set pair [geral::euler::Candidate [list $edges(n) $nTrail] [list $edges(p) $pTrail]]
+    return [dict create columns [dict get $pair columns] \
+        n [dict create edges $edges(n) trail $nTrail] p [dict create edges $edges(p) trail $pTrail]]
+}
+
+test route-9.1 {a region between nfets of 0.42 and 0.56 um is refused in both orders} -body {
+    set description $::geral::cells(test_width_step)
     set refusals {}
+    foreach {nTrail pTrail} {
+        {{s1n1 x VGND} {s2n1 VGND Y}} {{s1p1 x VPWR} {s2p1 VPWR Y}}
+        {{s2n1 Y VGND} {s1n1 VGND x}} {{s2p1 Y VPWR} {s1p1 VPWR x}}
+    } {
+        set status [catch {geral::place::plan $description [stepped_candidate $description $nTrail $pTrail]} plan]
+        lappend refusals $status [regsub -all {s[12]n1} $plan D]
+    }
+    set refusals
+} -result {1 {devices D and D share a n region at widths 0.42 and 0.56 um} 1 {devices D and D share a n region at widths 0.56 and 0.42 um}}
+
+test route-9.2 {the search breaks the strip at the step, so every order it offers is placed without one} -body {
+    set refused 0
     set placed 0
     set steps 0
     foreach candidate [geral::euler::search $::geral::cells(test_width_step)] {
         if {[catch {geral::place::plan $::geral::cells(test_width_step) $candidate} plan]} {
-            lappend refusals [regsub -all {s[12]n1} $plan D]
+            incr refused
             continue
         }
         incr placed
@@ -291,8 +314,113 @@ test route-9.1 {a region between nfets of 0.42 and 0.56 um is refused in both or
             }
         }
     }
-    list [lsort -unique $refusals] [expr {$placed > 0}] $steps
-} -result {{{devices D and D share a n region at widths 0.42 and 0.56 um} {devices D and D share a n region at widths 0.56 and 0.42 um}} 1 0}
+    list $refused [expr {$placed > 0}] $steps
+} -result {0 1 0}
+
+# KEPT PIN SITES
+# The pad landing avoided sits on the channel row at x 0.69, within m1.2 of
+# both landings at 0.69 and of none at 1.15
+set avoid [list [geral::route::Landing 0.69 0.85]]
+
+test route-10.1 {a pin keeps the track clear of other pads, in both orders of its sites} -body {
+    set sites {{0.69 1.19} {0.69 1.53} {1.15 1.19} {1.15 1.53}}
+    list [geral::route::Kept $sites $avoid] [geral::route::Kept [lreverse $sites] $avoid]
+} -result {{{1.15 1.19} {1.15 1.53}} {{1.15 1.53} {1.15 1.19}}}
+
+test route-10.2 {with nothing to avoid, or nothing clear, the first track with both rows is kept} -body {
+    set sites {{0.69 1.19} {0.69 1.53} {1.15 1.19}}
+    set both [list {*}$avoid [geral::route::Landing 0.69 1.80]]
+    list [geral::route::Kept $sites] [geral::route::Kept [lrange $sites 0 1] $both]
+} -result {{{0.69 1.19} {0.69 1.53}} {{0.69 1.19} {0.69 1.53}}}
+
+test route-10.3 {a site that is not two numbers is refused} -body {
+    geral::route::Kept {{0.69}} $avoid
+} -returnCodes error -match glob -result *
+
+# RISER MOVES
+# geral_camx_1 as its storage loop and compare stage laid apart, written
+# as node, gate, node walks. m's first riser at its p contact stands
+# between the WEB pads and crosses the strap track that joins them.
+proc walk_trail {edges walk} {
+    set trail {}
+    set used {}
+    set node [lindex $walk 0]
+    foreach {gate next} [lrange $walk 1 end] {
+        if {$gate eq "|"} {
+            lappend trail break
+            set node $next
+            continue
+        }
+        foreach edge $edges {
+            set ends [list [dict get $edge a] [dict get $edge b]]
+            if {[dict get $edge id] ni $used && [dict get $edge gate] eq $gate
+                    && ($ends eq [list $node $next] || $ends eq [list $next $node])} {
+                lappend used [dict get $edge id]
+                lappend trail [list [dict get $edge id] $node $next]
+                break
+            }
+        }
+        set node $next
+    }
+    return $trail
+}
+
+proc compare_candidate {} {
+    set description [geral::load_cell geral_camx_1]
+    set nEdges [lindex [geral::euler::strip_variants $description n] 1]
+    set pEdges [lindex [geral::euler::strip_variants $description p] 1]
+    set nTrail [walk_trail $nEdges {VGND D s1nx1 WE m WEB s3nx1 q VGND m q | VGND SL s4nx4 m MATCH q s4nx1 SLB VGND}]
+    set pTrail [walk_trail $pEdges {VPWR D s1px1 WEB m WE s3px1 q VPWR m q |
+        s4px1 SL VPWR SL s4px1 m VPWR m s4px1 q MATCH q s4px1 SLB MATCH SLB s4px1}]
+    set pair [geral::euler::Candidate [list $nEdges $nTrail] [list $pEdges $pTrail] {} 1]
+    return [dict create columns [dict get $pair columns] written 1 \
+        n [dict create edges $nEdges trail $nTrail] p [dict create edges $pEdges trail $pTrail]]
+}
+
+test route-11.1 {the riser across WEB's strap track is offered both ways, the narrower first} -body {
+    set description [geral::load_cell geral_camx_1]
+    set candidate [compare_candidate]
+    set extra {{prefer WEB}}
+    set plan [geral::place::plan $description $candidate $extra]
+    set moves [geral::views::BlockerMoves $description $candidate $extra $plan WEB]
+    list $moves [lmap move $moves {dict get [geral::place::plan $description $candidate [linsert $extra end $move]] sites}]
+} -result {{{via m 3} {via m 0}} {19 20}}
+
+test route-11.2 {a net with one pad or riser, or a riser already moved, asks for no move} -body {
+    set description [geral::load_cell geral_camx_1]
+    set candidate [compare_candidate]
+    set extra {{prefer WEB} {via m 3}}
+    set plan [geral::place::plan $description $candidate $extra]
+    list [geral::views::BlockerMoves $description $candidate $extra $plan D] \
+        [geral::views::BlockerMoves $description $candidate $extra $plan WEB]
+} -result {{} {}}
+
+test route-11.3 {with the move and the strap track for q, the compare bit routes in 19 sites} -body {
+    set plan [geral::place::plan [geral::load_cell geral_camx_1] [compare_candidate] {{prefer WEB} {via m 3} {prefer q}}]
+    set routed [geral::route::wires $plan]
+    list [dict get $plan sites] [dict exists $routed failed]
+} -result {19 0}
+
+# On column 14 SLB's pad would sit 0.20 um from the nearest track, past a
+# tab's reach, and would be moved; column 15 lies within reach
+test route-11.4 {SLB's pad takes the other column of its run instead of a move} -body {
+    set plan [geral::place::plan [geral::load_cell geral_camx_1] [compare_candidate] {{prefer WEB} {via m 3} {prefer q}}]
+    foreach pad [dict get $plan pads] {
+        if {[dict get $pad net] eq "SLB"} {
+            set found [list [dict get $pad columns] [dict get $pad column] [dict exists $pad site]]
+        }
+    }
+    set found
+} -result {{14 15} 15 1}
+
+test route-11.5 {two moves onto one slot are refused} -body {
+    geral::place::plan [geral::load_cell geral_camx_1] [compare_candidate] {{via m 3} {via q 3}}
+} -returnCodes error -result {geral_camx_1: slot 3 holds two risers}
+
+test route-11.6 {two straps of q meet at its riser} -body {
+    set plan [geral::place::plan [geral::load_cell geral_camx_1] [compare_candidate] {{prefer WEB} {via m 3} {prefer q}}]
+    lmap strap [dict get $plan straps] {list [dict get $strap net] [dict get $strap left] [dict get $strap right]}
+} -result {{WEB 1 3} {q 4 5.5} {q 5.5 12}}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
