@@ -40,8 +40,8 @@ First review
      - ``tests/cells.test`` compares each built cell's gate columns and
        width with the plan that the generator kept. The locked area goals
        pass for latbit_1 (0.92) and latrd_1 (0.95) in the sign-off run of
-       the routability landing. camx_1 misses its goal at 22 sites (1.16,
-       ``geral:goals:geral_camx_1_area_vs_kit``). The widths and lengths
+       the routability landing, and for camx_1 (1.00 at 19 sites) in the
+       sign-off run of the landing that built it. The widths and lengths
        are held to the schematics by ``tests/schematic.test``.
    * - R3
      - Plain W/N stacks miss the balance limits (NAND3 rise over fall 1.25
@@ -53,10 +53,10 @@ First review
      - ``bench/reference`` measures the factors (n 1.87 and 2.97, p 2.78
        and 4.82 for stacks of two and three at tt), and the balance
        benches run on the four central cells at every corner. All four
-       meet 1.5 at ss and ff; latbit_1, latrd_1 and rdrv_4 miss 1.2 at tt
+       meet 1.5 at ss and ff; latbit_1 and latrd_1 miss 1.2 at tt
        (``geral:spec:*_balance_typical``). camx_1's AOI22 has one 0.65 um
        nfet finger, because the measured factor's 0.785 um has no legal
-       split, and meets 1.2 (1.09).
+       split, and meets 1.2 (1.15).
    * - R4
      - geral_latbit_1 is in no block, so the routed check fails.
      - high

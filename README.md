@@ -8,12 +8,12 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 
 | Cell | Function | Pins | Sites | Area (um2) | Kit cells it replaces (area) |
 |---|---|---|---|---|---|
-| geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 11 | 13.76 | dlxtp_1 (15.01) |
-| geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 17 | 21.27 | dlxtp_1 plus ebufn_1 (25.02) |
+| geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 10 | 12.51 | dlxtp_1 (15.01) |
+| geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 16 | 20.02 | dlxtp_1 plus ebufn_1 (25.02) |
 | geral_rdrv_4 | read-bitline driver of drive 4, Z = !A while RE is high | A, RE, REB, Z | 18 | 22.52 | ebufn_4 (16.27) |
-| geral_camx_1 | storage bit with an XNOR compare in AOI22 form, MATCH = !(Q & SLB \| !Q & SL) | D, WE, WEB, SL, SLB, MATCH | 22 | 27.53 | dlxtp_1 plus xnor2_1 (23.77) |
+| geral_camx_1 | storage bit with an XNOR compare in AOI22 form, MATCH = !(Q & SLB \| !Q & SL) | D, WE, WEB, SL, SLB, MATCH | 19 | 23.77 | dlxtp_1 plus xnor2_1 (23.77) |
 
-Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_rdrv_4 and geral_camx_1 are over their area bounds, and both misses are in `signoff/pending`.
+Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.38 times the area of ebufn_4, and that miss is in `signoff/pending`.
 
 Both bits hold their state with pfet_01v8 at L = 0.18 um, so that they leak about as little as the kit's hvt cells. In the same run, at tt, the worst held state of geral_latbit_1 drew 7.6 pA against 6.9 pA for dlxtp_1, and geral_latrd_1 drew 5.9 pA against 8.4 pA for dlxtp_1 driving an ebufn_1 that is off (`bench/leakage`). While its read port drives Z low, latrd_1 draws about 205 pA, because the read port's pfets keep L = 0.15 um.
 
@@ -67,15 +67,15 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 - A gate whose n and p devices have different inputs (WE on the n side, WEB on the p side) is split into two half columns. The strip orders are aligned so that equal gates share a column.
 - Each diffusion contact is one cut at the outer side of its strip (n at y = 0.335, p at y = 2.12), so the channel between n li1 at 0.595 and p li1 at 2.04 is free for li1.
 - Every connection between the strips is an li1 riser through the channel at a contact slot, and the pads beside a riser move 0.34 um away from it. A riser next to a pad of its own net joins it by an li1 bar. A net whose n and p regions share a slot takes a riser there, and an output met in three or more regions takes a riser at each.
-- Pads and risers of one net that li1 does not already join may take an li1 strap from y = 1.495 to 1.665, above the pad row, where no riser of another net stands between them. A pin pad under another net's strap stays below it and holds only its 1.19 crossing.
-- Internal met1 keeps to three tracks: y = 0.51 on the n contacts, 0.85 in the channel and 2.21 on the p contacts, and it steps only between the first two. The tracks at 1.19, 1.53 and 1.87 stay free over the whole cell. Met1 never lies over another net's pin pad, tab, bar or input riser. An output's riser spans every track, so met1 may cross it on the internal tracks, as in geral_latrd_1 (a listed miss in `tests/misses`).
-- Neighbouring devices of one strip share a diffusion region only at equal widths. Between two gates 0.48 um apart a step could not keep the wider device's diffusion 0.25 um past its gate (poly.7) and the narrower gate's poly 0.075 um from the wider diffusion (poly.4), so the placer refuses such an order and the search takes another.
-- Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. A pin whose li1 still holds no crossing has the pad or riser that is cheapest to move moved onto a track.
+- Pads and risers of one net that li1 does not already join may take an li1 strap from y = 1.495 to 1.665, above the pad row, where no riser of another net stands between them. Straps of one net may meet. A pin pad under another net's strap stays below it and holds only its 1.19 crossing.
+- Internal met1 keeps to three tracks: y = 0.51 on the n contacts, 0.85 in the channel and 2.21 on the p contacts, and it steps only between the first two. The tracks at 1.19, 1.53 and 1.87 stay free over the whole cell. Met1 never lies over another net's pin pad, tab, bar or input riser. An output's riser spans every track, so met1 may cross it on the internal tracks, as in geral_latrd_1, geral_rdrv_4 and geral_camx_1 (listed misses in `tests/misses`).
+- Neighbouring devices of one strip share a diffusion region only at equal widths. Between two gates 0.48 um apart a step could not keep the wider device's diffusion 0.25 um past its gate (poly.7) and the narrower gate's poly 0.075 um from the wider diffusion (poly.4), so the placer refuses such an order. The Euler walks break their trails where the device width changes, so the search offers no such order.
+- Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. A pin whose li1 still holds no crossing first has its pad moved to another column of its run, which costs no width, and then the pad or riser that is cheapest to move is moved onto a track.
 - hvtp covers y = 2.53 to 2.91 over the width, overhanging the top edge, with a leg 0.38 um wide at each side edge from y = 2.34. The legs are our addition to the plan's strip: where a kit cell abuts the strip alone with nothing above, the two meet over 0.19 um only, which the kit's KLayout deck reports as hvtp.1. Every pfet gate keeps 0.18 um from hvtp (hvtp.4), so the first and last gates are 0.65 um from the side edges.
 
-Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. It also lays both strips stage by stage alike, every stage by itself, in every order and turn of the stages. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
+Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. It also lays both strips stage by stage alike, every stage by itself, in every order and turn of the stages, and for each stage it pairs the n and p trails that align into the fewest columns with the fewest split pads. Among plans of one width, the series order written in the description is routed first, because the schematic is drawn in that order. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
 
-The router works in rounds over all kept orders. An order that fails gives the net that failed the first claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
+The router works in rounds over all kept orders. An order that fails gives every net that failed a claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. A riser that stands across a failed net's strap track is offered a move to the nearest slot on either side where neither strip holds another net's contact. Once a net reaches one of its terminals, it may go on from that terminal's other access points, so a riser serves as a via between the n and p rows. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
 
 ## Read driver and compare bit
 
@@ -102,12 +102,12 @@ The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NA
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Worst arc at tt |
 |---|---|---|---|---|
-| geral_latbit_1 | 1.278 | 1.153 | 1.362 | D to Q, fall over rise |
-| geral_latrd_1 | 1.210 | 1.080 | 1.357 | D to Z, rise over fall |
-| geral_rdrv_4 | 1.252 | 1.193 | 1.295 | RE to Z enable, fall over rise |
-| geral_camx_1 | 1.093 | 1.146 | 1.276 | WE to MATCH, rise over fall |
+| geral_latbit_1 | 1.270 | 1.172 | 1.349 | D to Q, fall over rise |
+| geral_latrd_1 | 1.201 | 1.076 | 1.348 | D to Z, rise over fall |
+| geral_rdrv_4 | 1.200 | 1.139 | 1.246 | RE to Z enable, fall over rise |
+| geral_camx_1 | 1.154 | 1.131 | 1.288 | WE to MATCH, rise over fall |
 
-The limits are 1.2 at tt and 1.5 at ss and ff. The misses at tt are rows of `signoff/pending`.
+The limits are 1.2 at tt and 1.5 at ss and ff, with a stretch of 1.1 at tt. geral_rdrv_4 meets 1.2 with 0.0001 to spare. The misses at tt (geral_latbit_1 and geral_latrd_1) are rows of `signoff/pending`.
 
 ## Planned cells
 
