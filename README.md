@@ -143,18 +143,18 @@ Every cell that builds is over its bound:
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit b5f725c in a fresh clone with an empty HOME took these times; commit cf6be33 took 3 min 36 s on eight cores.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 03f10c7 in a fresh clone with an empty HOME took these times.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 45.3 s | 40.1 s |
-| layout and netlists | 17.2 s | 15.8 s |
-| pin access | 3.6 s | 9.5 s |
-| extraction | 2.6 s | 2.3 s |
-| cell tests | 10.0 s | 18.1 s |
-| planned cells | 76.7 s | 64.1 s |
-| bench tests | 17.5 s | 18.0 s |
-| signoff run, one fault | 45.2 s | 61.3 s |
-| whole | 218 s | 229 s |
+| unit tests | 29.7 s | 28.0 s |
+| layout and netlists | 18.7 s | 29.0 s |
+| pin access | 1.9 s | 5.7 s |
+| extraction | 1.0 s | 1.3 s |
+| cell tests | 3.4 s | 6.1 s |
+| planned cells | 5.9 s | 8.6 s |
+| bench tests | 22.3 s | 21.9 s |
+| signoff run, one fault | 75.2 s | 120.7 s |
+| whole | 159 s | 221 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the search for geral_latrd_1 (152 plans, about 17 s on one core), and most of the planned-cell step is geral_camx_1, which uses all 240 plans before it is refused (about 70 s). Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (166 plans, about 19 s on one core), geral_latrd_1 and geral_rdrv_4 (about 11 s each). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient. Characterisation and the block are not built yet.
