@@ -928,12 +928,22 @@ proc geral::route::li_shapes {plan {metal {}}} {
         lappend shapes [list $net pad [list [expr {$x - $half}] $low [expr {$x + $half}] $high]]
         if {[dict exists $pad site] && abs([dict get $pad site] - $x) > 1e-6} {
             set site [dict get $pad site]
+            set tabs {}
             foreach y $rows {
                 set tab [list [expr {min($x, $site) - $half}] [expr {$y - $half}] \
                     [expr {max($x, $site) + $half}] [expr {$y + $half}]]
                 if {![NearStrap $strapRects $net $tab]} {
-                    lappend shapes [list $net tab $tab]
+                    lappend tabs $tab
                 }
+            }
+
+            # Tabs on both rows are drawn as one block, because the upper
+            # tab alone leaves a notch under it where a bar joins the pad
+            if {[llength $tabs] > 1} {
+                set tabs [list [list [lindex $tabs 0 0] [lindex $tabs 0 1] [lindex $tabs end 2] [lindex $tabs end 3]]]
+            }
+            foreach tab $tabs {
+                lappend shapes [list $net tab $tab]
             }
         }
     }

@@ -422,6 +422,61 @@ test route-11.6 {two straps of q meet at its riser} -body {
     lmap strap [dict get $plan straps] {list [dict get $strap net] [dict get $strap left] [dict get $strap right]}
 } -result {{WEB 1 3} {q 4 5.5} {q 5.5 12}}
 
+# LI1 NOTCHES
+# Two li1 shapes of one net that overlap along one axis and stand less than
+# li.3 apart along the other leave a notch, unless one shape of the net
+# fills the gap. geral_wldrv_4 has a WLB pin pad with tabs on both rows
+# beside the bar that joins it to its riser.
+proc li_notches {shapes} {
+    set space $geral::tech::li_space
+    set notches {}
+    foreach first $shapes {
+        lassign $first net kind rect
+        foreach second $shapes {
+            lassign $second other otherKind otherRect
+            if {$other ne $net || $second eq $first} continue
+            lassign $rect ax1 ay1 ax2 ay2
+            lassign $otherRect bx1 by1 bx2 by2
+            set gaps {}
+            if {min($ax2, $bx2) - max($ax1, $bx1) > 1e-6 && $by1 - $ay2 > 1e-6 && $by1 - $ay2 < $space - 1e-6} {
+                lappend gaps [list [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1]
+            }
+            if {min($ay2, $by2) - max($ay1, $by1) > 1e-6 && $bx1 - $ax2 > 1e-6 && $bx1 - $ax2 < $space - 1e-6} {
+                lappend gaps [list $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]]
+            }
+            foreach gap $gaps {
+                set filled 0
+                foreach shape $shapes {
+                    if {[lindex $shape 0] eq $net && [geral::route::Inside $gap [lindex $shape 2]]} {
+                        set filled 1
+                    }
+                }
+                if {!$filled} {
+                    lappend notches [list $net $kind $otherKind $gap]
+                }
+            }
+        }
+    }
+    return $notches
+}
+
+test route-12.1 {a bar 0.12 um below a tab of its own net is a notch, and 0.17 um below is not} -body {
+    list [li_notches {{N bar {0 1.075 1 1.325}} {N tab {0.5 1.445 1 1.615}}}] \
+        [li_notches {{N bar {0 1.075 1 1.325}} {N tab {0.5 1.495 1 1.665}}}] \
+        [li_notches {{N bar {0 1.075 1 1.325}} {M tab {0.5 1.445 1 1.615}}}]
+} -result {{{N bar tab {0.5 1.325 1 1.445}}} {} {}}
+
+test route-12.2 {a shape of the net that fills the gap closes the notch} -body {
+    li_notches {{N bar {0 1.075 1 1.325}} {N tab {0.5 1.445 1 1.615}} {N pad {0.4 1.0 1 1.7}}}
+} -result {}
+
+test route-12.3 {geral_wldrv_4 and geral_latbit_1 have no li1 notch} -body {
+    source [file join $root doc planned geral_wldrv_4.tcl]
+    set wldrv [geral::views::layout geral_wldrv_4]
+    list [li_notches [geral::route::li_shapes [dict get $wldrv plan] [dict get $wldrv metal]]] \
+        [li_notches [geral::route::li_shapes [dict get $latbit plan] [dict get $latbit metal]]]
+} -result {{} {}}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
