@@ -70,7 +70,7 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 - Pads and risers of one net that li1 does not already join may take an li1 strap from y = 1.495 to 1.665, above the pad row, where no riser of another net stands between them. Straps of one net may meet. A pin pad under another net's strap stays below it and holds only its 1.19 crossing.
 - Internal met1 keeps to three tracks: y = 0.51 on the n contacts, 0.85 in the channel and 2.21 on the p contacts, and it steps only between the first two. The tracks at 1.19, 1.53 and 1.87 stay free over the whole cell. Met1 never lies over another net's pin pad, tab, bar or input riser. An output's riser spans every track, so met1 may cross it on the internal tracks, as in geral_latrd_1, geral_rdrv_4 and geral_camx_1 (listed misses in `tests/misses`).
 - Neighbouring devices of one strip share a diffusion region only at equal widths. Between two gates 0.48 um apart a step could not keep the wider device's diffusion 0.25 um past its gate (poly.7) and the narrower gate's poly 0.075 um from the wider diffusion (poly.4), so the placer refuses such an order. The Euler walks break their trails where the device width changes, so the search offers no such order.
-- Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. A pin whose li1 still holds no crossing first has its pad moved to another column of its run, which costs no width, and then the pad or riser that is cheapest to move is moved onto a track.
+- Every pin holds at least one crossing of the kit's li1 and met1 tracks (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k) whose mcon site is clear of other nets' met1. Pin pads reach the 1.19 and 1.53 tracks, and a pin pad off the li1 tracks takes an li1 tab to a track within 0.14 um where its neighbours leave room. Tabs on both rows are drawn as one block, so that no li.3 notch is left between the upper tab and a bar below it. A pin whose li1 still holds no crossing first has its pad moved to another column of its run, which costs no width, and then the pad or riser that is cheapest to move is moved onto a track.
 - hvtp covers y = 2.53 to 2.91 over the width, overhanging the top edge, with a leg 0.38 um wide at each side edge from y = 2.34. The legs are our addition to the plan's strip: where a kit cell abuts the strip alone with nothing above, the two meet over 0.19 um only, which the kit's KLayout deck reports as hvtp.1. Every pfet gate keeps 0.18 um from hvtp (hvtp.4), so the first and last gates are 0.65 um from the side edges.
 
 Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. It also lays both strips stage by stage alike, every stage by itself, in every order and turn of the stages, and for each stage it pairs the n and p trails that align into the fewest columns with the fewest split pads. Among plans of one width, the series order written in the description is routed first, because the schematic is drawn in that order. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
@@ -111,24 +111,23 @@ The limits are 1.2 at tt and 1.5 at ss and ff, with a stretch of 1.1 at tt. gera
 
 ## Planned cells
 
-`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit 69b43ca, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that listed the seven cells that built then, geral_rdrv_4 among them. The CI run of commit 3ef27cd built the same sites. The bound is the area of the kit cells each cell replaces.
+`tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit b6c9423, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the six cells. The bound is the area of the kit cells each cell replaces.
 
 | Cell | Gate columns | Sites | Area (um2) | Bound (um2) | Ratio | Build time | drc |
 |---|---|---|---|---|---|---|---|
-| geral_rdmux2i_2 | 6 | 12 | 15.01 | 13.76 | 1.09 | 4.2 s | pass |
-| geral_rdrv_2 | 11 | 15 | 18.77 | 11.26 | 1.67 | 9.1 s | pass |
-| geral_rom0_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.4 s | pass |
-| geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 1.3 s | pass |
-| geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 2.6 s | pass |
-| geral_wlnand3_2 | 12 | 16 | 20.02 | 10.01 | 2.00 | 21.2 s | pass |
+| geral_rdmux2i_2 | 6 | 12 | 15.01 | 13.76 | 1.09 | 2.4 s | pass |
+| geral_rdrv_2 | 11 | 14 | 17.52 | 11.26 | 1.56 | 1.1 s | pass |
+| geral_rom0_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 0.5 s | pass |
+| geral_rom1_1 | 6 | 9 | 11.26 | 6.26 | 1.80 | 0.5 s | pass |
+| geral_wldrv_4 | 8 | 11 | 13.76 | 6.26 | 2.20 | 0.9 s | pass |
+| geral_wlnand3_2 | 12 | 16 | 20.02 | 10.01 | 2.00 | 5.5 s | pass |
 
 Every cell that builds is over its bound:
 
-- A three-state of drive X is a stack of two, so each device is 2X times the reference: rdrv_2 has 3 n and 4 p fingers on each input. Its enables (RE on the n side, REB on the p side) take half columns of their own. The ROM bits are three-states of drive 1, whose 0.84 um nfets need two fingers each.
+- A three-state of drive X is a stack of two, so each device is 2X times the reference: rdrv_2 has 3 n and 4 p fingers on each input. Its enables (RE on the n side, REB on the p side) take half columns of their own. The pre-driver form of geral_rdrv_4 has not been tried on rdrv_2 yet. The ROM bits are three-states of drive 1, whose 0.84 um nfets need two fingers each.
 - geral_wldrv_4 is two stages of drive 4 (WLB and WL), where the kit's inv_4 is one.
 - The NAND3 of drive 2 needs 2.52 um of nfet on each input (four fingers of 0.63 um) by the equivalent-inverter method, where the kit's nand3_2 has 1.3 um. Its fingers are laid side by side, so the two inner nodes each meet the n strip in several regions and are joined in met1.
 - geral_rdmux2i_2 is laid stage by stage, with a break on each side of its inverter, so that the transmission gates' output reaches the inverter's pads in li1 and S and SB can pass along the cell in met1. The breaks cost the sites over the kit's mux2i_2.
-
 
 ## Tools
 
