@@ -13,6 +13,8 @@ geral::cell geral_latbit_1 {
     stage m tristate {data qi enable WEB enable_bar WE size min lp 0.18}
 
     # OUTPUT
-    # Q is driven apart from the loop, so a heavy load on Q cannot undo a write
-    stage Q static {pulldown m lp 0.18}
+    # Q is driven apart from the loop, so a heavy load on Q cannot undo a write.
+    # The loop's pfet stacks are weaker than W/N predicts, so m rises more
+    # slowly than it falls. A 0.65 um nfet on Q makes up the slow edge.
+    stage Q static {pulldown m lp 0.18 wn 0.65}
 }

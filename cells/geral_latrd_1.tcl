@@ -8,9 +8,11 @@ geral::cell geral_latrd_1 {
 
     # STORAGE LOOP
     # Every pfet that holds the full supply in some stored state is at
-    # L = 0.18 um, which leaks about fifty times less than 0.15 um
+    # L = 0.18 um, which leaks about fifty times less than 0.15 um. The
+    # loop's pfet stacks are weaker than W/N predicts, so m rises more slowly
+    # than it falls, and q's nfet has two fingers to make up the slow edge.
     stage m tristate {data D enable WE enable_bar WEB size min lp 0.18}
-    stage q static {pulldown m size min lp 0.18}
+    stage q static {pulldown m size min lp 0.18 wn 0.84}
     stage m tristate {data q enable WEB enable_bar WE size min lp 0.18}
 
     # READ PORT

@@ -85,6 +85,9 @@ proc geral::sizing::widths {tree strip size {options {}}} {
             set width $reference
         } elseif {[string is double -strict $size] && $size > 0} {
             set width [expr {$size * $reference * [factor $count $strip $series]}]
+            if {$series eq "measured"} {
+                set width [Buildable $width $strip]
+            }
         } else {
             error "size '$size' is neither a drive nor min"
         }
@@ -107,6 +110,25 @@ proc geral::sizing::length {strip options} {
         error "$key '$value' is outside 0.15 to 0.20 um"
     }
     return [geral::tech::snap $value]
+}
+
+# A measured width that no equal split can draw takes the nearer of the two
+# widths around it that can be drawn: one finger fewer at the strip limit,
+# or as many fingers at the kit's minimum.
+
+proc geral::sizing::Buildable {width strip} {
+    set limit [expr {$strip eq "n" ? $geral::tech::nfinger_max : $geral::tech::pfinger_max}]
+    set minimum $geral::tech::width_min
+    set count [expr {max(1, int(ceil($width / $limit - 1e-9)))}]
+    if {$width / $count >= $minimum - 1e-9} {
+        return $width
+    }
+    set below [expr {($count - 1) * $limit}]
+    set above [expr {$count * $minimum}]
+    if {$count > 1 && $width - $below < $above - $width} {
+        return $below
+    }
+    return $above
 }
 
 # FINGERS

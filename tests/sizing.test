@@ -215,6 +215,27 @@ test sizing-5.4 {series other than lecture or measured is refused} -body {
     }
 } -returnCodes error -result {test_series_garbled stage 1 (Y): series 'fitted' is neither lecture nor measured}
 
+# A measured width with no legal split takes the nearer drawable width:
+# n 0.785 um lies 0.135 above one 0.65 finger and 0.055 below two of 0.42,
+# and n 0.70 um lies 0.05 above 0.65 and 0.14 below 0.84. The two meet at
+# 0.745 um, so 0.74 and 0.75 fall on either side.
+test sizing-5.5 {a measured width with no legal split takes the nearer drawable width on either side} -body {
+    lmap {width strip} {0.785 n 0.70 n 0.74 n 0.75 n 0.63 n 0.30 n 2.39 p 0.87 p} {geral::sizing::Buildable $width $strip}
+} -result {0.84 0.65 0.65 0.84 0.63 0.42 2.39 0.87}
+
+test sizing-5.6 {a drive-1 NAND2 with series measured draws its 0.785 um nfets as two fingers of 0.42} -setup {
+    set saved [expr {[info exists geral::sizing::measured_factor] ? $geral::sizing::measured_factor : {}}]
+    set geral::sizing::measured_factor {n {1 1 2 1.869 3 2.972} p {1 1 2 2.783 3 4.819}}
+} -body {
+    geral::cell test_nand2_drawable {
+        pins {A input B input Y output}
+        stage Y static {pulldown A*B series measured}
+    }
+    strip_fingers test_nand2_drawable n
+} -cleanup {
+    set geral::sizing::measured_factor $saved
+} -result {A {2 0.42} B {2 0.42}}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed

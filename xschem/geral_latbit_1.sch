@@ -165,7 +165,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -280 0 0 {name=MN6
 L=0.18
-W=0.42
+W=0.65
 nf=1
 mult=1
 model=nfet_01v8

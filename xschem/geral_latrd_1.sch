@@ -88,6 +88,7 @@ N 1420 -440 1540 -440 {lab=VPB}
 N 1420 -320 1540 -320 {lab=VNB}
 N 1420 -220 1540 -220 {lab=VNB}
 N 1420 -380 1500 -380 {lab=Z}
+N 1700 -200 1720 -200 {lab=VNB}
 C {devices/iopin.sym} 40 -680 0 1 {name=p8 lab=VPB sim_pinnumber=8}
 C {devices/iopin.sym} 40 -620 0 1 {name=p9 lab=VPWR sim_pinnumber=9}
 C {devices/ipin.sym} 40 -500 0 0 {name=p3 lab=WEB sim_pinnumber=3}
@@ -282,3 +283,15 @@ C {devices/lab_pin.sym} 1540 -540 0 1 {name=l37 lab=VPB}
 C {devices/lab_pin.sym} 1540 -440 0 1 {name=l38 lab=VPB}
 C {devices/lab_pin.sym} 1540 -320 0 1 {name=l39 lab=VNB}
 C {devices/lab_pin.sym} 1540 -220 0 1 {name=l40 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MN10
+L=0.18
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -230 0 1 {name=l44 lab=q}
+C {devices/lab_pin.sym} 1700 -170 0 1 {name=l41 lab=VGND}
+C {devices/lab_pin.sym} 1660 -200 0 0 {name=l42 lab=m}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l43 lab=VNB}
