@@ -14,7 +14,9 @@ geral::cell geral_camx_1 {
 
     # COMPARE
     # Plain W/N stacks rise more slowly than they fall. The measured stack
-    # factors ask for n 0.785 um, which has no legal two-finger split, so the
-    # nfets take one finger at the strip limit and the pfets keep W/N.
-    stage MATCH static {pulldown q*SLB+m*SL wn 0.65}
+    # factors ask for n 0.785 um and p 2.39 um, which would draw as two n and
+    # three p fingers. The nfets take one finger at the strip limit instead
+    # and the pfets keep W/N, which balances the compare in fewer columns.
+    # The series order is the schematic's.
+    stage MATCH static {pulldown q*SLB+m*SL wn 0.65 order written}
 }

@@ -10,9 +10,12 @@ geral::cell geral_rdrv_4 {
     # time, so the drive-4 devices are single stacks. Their nfets are as
     # wide as the output fingers, 0.56 um, because the generator draws no
     # step between widths in one strip.
+    # The NOR keeps REB next to its output. Its inner node then stays
+    # charged from VPWR while the driver is off, which speeds the slower
+    # enable edge (Z falling).
     stage an static {pulldown A size min wn 0.56}
     stage up static {pulldown an*RE size min wn 0.56}
-    stage down static {pulldown an+REB size min wn 0.56}
+    stage down static {pulldown REB+an size min wn 0.56 order written}
 
     # OUTPUT PAIR
     stage Z pair {pullup up pulldown down}

@@ -8,7 +8,7 @@ namespace eval geral::network {
     }
     # Options each kind takes
     variable options {
-        static {pulldown size wn wp ln lp stacks series}
+        static {pulldown size wn wp ln lp stacks series order}
         tristate {data enable enable_bar size wn wp ln lp stacks series}
         tgate {input select select_bar size wn wp ln lp}
         pair {pullup pulldown size wn wp ln lp}
@@ -356,6 +356,9 @@ proc geral::network::StageOptions {stage} {
     if {[dict exists $given stacks] && [dict get $given stacks] ni {shared separate}} {
         error "stacks '[dict get $given stacks]' is neither shared nor separate"
     }
+    if {[dict exists $given order] && [dict get $given order] ni {search written}} {
+        error "order '[dict get $given order]' is neither search nor written"
+    }
     if {[dict exists $given series] && [dict get $given series] ni {lecture measured}} {
         error "series '[dict get $given series]' is neither lecture nor measured"
     }
@@ -492,7 +495,8 @@ proc geral::network::ties {description} {
 # a folded stack shares its middle node unless its stage asks for separate
 # stacks. A tied gate net takes its rail's
 # name. The trees of static stages may be replaced by permuted ones, given
-# as a dict {index {n TREE p TREE}}.
+# as a dict {index {n TREE p TREE}}, except where a stage has order written,
+# which keeps each series group as written, the first next to the output.
 
 proc geral::network::devices {description {variants {}}} {
     set cell [dict get $description name]
@@ -524,7 +528,8 @@ proc geral::network::StageDevices {description stage variants} {
     set devices {}
     dict for {strip network} [networks $stage] {
         lassign $network tree top bottom
-        if {[dict exists $variants $index $strip]} {
+        set written [expr {[dict exists $options order] && [dict get $options order] eq "written"}]
+        if {[dict exists $variants $index $strip] && !$written} {
             set tree [dict get $variants $index $strip]
         }
         set widths [geral::sizing::widths $tree $strip $size $options]

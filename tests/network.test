@@ -213,6 +213,31 @@ test network-5.4 {a pair stage may not share its net} -body {
     }
 } -returnCodes error -result {geral_pair_shared stage 3 (Z): a pair stage shares net Z with 1 other stage(s)}
 
+test network-5.5 {a stage with order written keeps its series order against a permuted variant} -body {
+    geral::cell geral_nor_written {
+        pins {A input B input Y output}
+        stage Y static {pulldown B+A size min order written}
+    }
+    geral::cell geral_nor_search {
+        pins {A input B input Y output}
+        stage Y static {pulldown B+A size min}
+    }
+    set swapped {1 {p {series {{leaf A} {leaf B}}}}}
+    lmap name {geral_nor_written geral_nor_search} {
+        lmap device [geral::network::devices $::geral::cells($name) $swapped] {
+            if {[dict get $device strip] ne "p"} continue
+            list [dict get $device gate] [dict get $device a] [dict get $device b]
+        }
+    }
+} -result {{{B Y s1px1} {A s1px1 VPWR}} {{A Y s1px1} {B s1px1 VPWR}}}
+
+test network-5.6 {an order other than search or written is refused} -body {
+    geral::cell geral_order_garbled {
+        pins {A input B input Y output}
+        stage Y static {pulldown A*B order fixed}
+    }
+} -returnCodes error -result {geral_order_garbled stage 1 (Y): order 'fixed' is neither search nor written}
+
 # MORE REFUSALS
 set index 0
 foreach {what name body pattern} {

@@ -244,9 +244,9 @@ C {devices/lab_pin.sym} 480 -220 0 0 {name=l10 lab=RE}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l11 lab=VNB}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l12 lab=n1}
 C {devices/lab_pin.sym} 840 -380 0 1 {name=l13 lab=up}
-C {devices/lab_pin.sym} 1020 -540 0 0 {name=l14 lab=REB}
+C {devices/lab_pin.sym} 1020 -540 0 0 {name=l14 lab=an}
 C {devices/lab_pin.sym} 1160 -540 0 1 {name=l15 lab=VPB}
-C {devices/lab_pin.sym} 1020 -440 0 0 {name=l16 lab=an}
+C {devices/lab_pin.sym} 1020 -440 0 0 {name=l16 lab=REB}
 C {devices/lab_pin.sym} 1160 -440 0 1 {name=l17 lab=VPB}
 C {devices/lab_pin.sym} 1020 -280 0 0 {name=l18 lab=an}
 C {devices/lab_pin.sym} 1160 -280 0 1 {name=l19 lab=VNB}
