@@ -39,9 +39,9 @@ First review
        three-states are minimum stacks (n 0.42 um, p 0.86 um a device).
      - ``tests/cells.test`` compares each built cell's gate columns and
        width with the plan that the generator kept. The locked area goals
-       pass for latbit_1 (0.92) and latrd_1 (0.95) in the sign-off run of
-       the routability landing, and for camx_1 (1.00 at 19 sites) in the
-       sign-off run of the landing that built it. The widths and lengths
+       pass for latbit_1 (0.92), latrd_1 (0.85) and camx_1 (1.00 at 19
+       sites) in the sign-off run of the landing that built camx_1. The
+       widths and lengths
        are held to the schematics by ``tests/schematic.test``.
    * - R3
      - Plain W/N stacks miss the balance limits (NAND3 rise over fall 1.25
@@ -53,10 +53,10 @@ First review
      - ``bench/reference`` measures the factors (n 1.87 and 2.97, p 2.78
        and 4.82 for stacks of two and three at tt), and the balance
        benches run on the four central cells at every corner. All four
-       meet 1.5 at ss and ff; latbit_1 and latrd_1 miss 1.2 at tt
-       (``geral:spec:*_balance_typical``). camx_1's AOI22 has one 0.65 um
-       nfet finger, because the measured factor's 0.785 um has no legal
-       split, and meets 1.2 (1.15).
+       meet 1.2 at tt and 1.5 at ss and ff, and none meets the 1.1
+       stretch. The p stacks are the slow ones, so latbit_1 and latrd_1
+       widen the nfet of the stage after m, rdrv_4 keeps REB next to its
+       NOR's output, and camx_1's AOI22 has one 0.65 um nfet finger.
    * - R4
      - geral_latbit_1 is in no block, so the routed check fails.
      - high

@@ -8,14 +8,16 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 
 | Cell | Function | Pins | Sites | Area (um2) | Kit cells it replaces (area) |
 |---|---|---|---|---|---|
-| geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 10 | 12.51 | dlxtp_1 (15.01) |
-| geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 16 | 20.02 | dlxtp_1 plus ebufn_1 (25.02) |
-| geral_rdrv_4 | read-bitline driver of drive 4, Z = !A while RE is high | A, RE, REB, Z | 18 | 22.52 | ebufn_4 (16.27) |
+| geral_latbit_1 | storage bit, transparent while WE is high | D, WE, WEB, Q | 11 | 13.76 | dlxtp_1 (15.01) |
+| geral_latrd_1 | storage bit with an inverting three-state read port, Z = !Q while RE is high | D, WE, WEB, RE, REB, Z | 17 | 21.27 | dlxtp_1 plus ebufn_1 (25.02) |
+| geral_rdrv_4 | read-bitline driver of drive 4, Z = !A while RE is high | A, RE, REB, Z | 19 | 23.77 | ebufn_4 (16.27) |
 | geral_camx_1 | storage bit with an XNOR compare in AOI22 form, MATCH = !(Q & SLB \| !Q & SL) | D, WE, WEB, SL, SLB, MATCH | 19 | 23.77 | dlxtp_1 plus xnor2_1 (23.77) |
 
-Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.38 times the area of ebufn_4, and that miss is in `signoff/pending`.
+Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.46 times the area of ebufn_4, and that miss is in `signoff/pending`.
 
 Both bits hold their state with pfet_01v8 at L = 0.18 um, so that they leak about as little as the kit's hvt cells. In the same run, at tt, the worst held state of geral_latbit_1 drew 7.6 pA against 6.9 pA for dlxtp_1, and geral_latrd_1 drew 5.9 pA against 8.4 pA for dlxtp_1 driving an ebufn_1 that is off (`bench/leakage`). While its read port drives Z low, latrd_1 draws about 205 pA, because the read port's pfets keep L = 0.15 um.
+
+The loop's minimum three-states have pfet stacks that are weaker than W/N predicts (see Benches), so m rises more slowly than it falls. The stage after m therefore has a wider nfet, which makes up the slow edge: Q of geral_latbit_1 has a 0.65 um nfet, and q of geral_latrd_1 two fingers of 0.42 um.
 
 ## Setting up
 
@@ -55,7 +57,7 @@ A description names the pins, the legal input pairs and the stages. A stage driv
 | pair | `pullup`, `pulldown` | one pfet from VPWR gated by `pullup` and one nfet to VGND gated by `pulldown`, which a pre-driver turns on one at a time |
 | tie | `rail` (VGND or VPWR) | none; the gates that read the net are joined to the rail by one li1 contact |
 
-A stage is sized at the cell's drive unless it has `size min`, which gives every device the reference width (n 0.42 um, p 0.86 um). A device in a stack of N takes N times the reference width, as the lecture's equivalent inverter has it, unless the stage has `series measured`, which takes the stack factor that `bench/reference` measured in place of N (see Reference bench). `wn` and `wp` set a width directly. Lengths are those of the reference inverter (n 0.18 um, p 0.15 um) unless `ln` or `lp` sets another from 0.15 to 0.20 um. A width over the finger limit (n 0.65 um, p 0.865 um) is split into equal fingers, which are parallel devices sharing both nodes, so a folded stack shares its middle node. `stacks separate` repeats the whole network of a static or three-state stage once for each finger instead, each copy with inner nodes of its own; geral_latrd_1's read port is drawn so.
+A stage is sized at the cell's drive unless it has `size min`, which gives every device the reference width (n 0.42 um, p 0.86 um). A device in a stack of N takes N times the reference width, as the lecture's equivalent inverter has it, unless the stage has `series measured`, which takes the stack factor that `bench/reference` measured in place of N (see Benches). A measured width that no equal split can draw takes the nearer drawable width (n 0.785 um becomes two fingers of 0.42 um). The placer may reorder the series devices of a static stage, unless the stage has `order written`, which keeps each series group as written with the first device next to the output. `wn` and `wp` set a width directly. Lengths are those of the reference inverter (n 0.18 um, p 0.15 um) unless `ln` or `lp` sets another from 0.15 to 0.20 um. A width over the finger limit (n 0.65 um, p 0.865 um) is split into equal fingers, which are parallel devices sharing both nodes, so a folded stack shares its middle node. `stacks separate` repeats the whole network of a static or three-state stage once for each finger instead, each copy with inner nodes of its own; geral_latrd_1's read port is drawn so.
 
 A description stops the build, with an error naming the cell and the stage, and nothing is written, when it has an unknown stage kind or option, a repeated option, a garbled expression, a width or length that is not a number or is out of range, a width with no legal finger split (n 0.66 um, for example), a pin that is never connected, named twice, named after a supply or given a direction other than input or output, a static or tie stage that shares its net, a stage that drives an input pin, a supply or a net that nothing reads, or a name in `legal`, `latch` or `three_state` that is not a pin.
 
@@ -79,7 +81,7 @@ The router works in rounds over all kept orders. An order that fails gives every
 
 ## Read driver and compare bit
 
-geral_rdrv_4 is a NAND and NOR pre-driver with a plain output pair. Inverted A goes to a NAND with RE, which pulls the output pfet's gate low, and to a NOR with REB, which pulls the output nfet's gate high, so the pair is off while RE is low. The Euler search gives this form 12 gate columns, and the folded three-state of drive 4 (`tests/cases/geral_rdrv_4_folded.tcl`) 22, because every device of its stack of two is 8 times the reference (6 n and 8 p fingers an input), and `tests/euler.test` holds the two counts. The pre-driver form builds in 18 sites, and the folded three-state built in 25 before it was replaced. The pre-driver is of minimum devices, and its nfets are widened from 0.42 to 0.56 um to match the output's nfet fingers, because the generator draws no width step inside a strip.
+geral_rdrv_4 is a NAND and NOR pre-driver with a plain output pair. Inverted A goes to a NAND with RE, which pulls the output pfet's gate low, and to a NOR with REB, which pulls the output nfet's gate high, so the pair is off while RE is low. The Euler search gives this form 12 gate columns, and the folded three-state of drive 4 (`tests/cases/geral_rdrv_4_folded.tcl`) 22, because every device of its stack of two is 8 times the reference (6 n and 8 p fingers an input), and `tests/euler.test` holds the two counts. The pre-driver form builds in 19 sites, and the folded three-state built in 25 before it was replaced. The pre-driver is of minimum devices, and its nfets are widened from 0.42 to 0.56 um to match the output's nfet fingers, because the generator draws no width step inside a strip. The NOR keeps REB next to its output (`order written`), so its inner node stays charged while the driver is off and the enable's falling edge is not the slow one.
 
 geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, whose nfets have no legal split into two fingers of at least 0.42 um. The nfets are therefore one finger at the strip limit of 0.65 um, and the pfets keep W/N in two fingers of 0.86 um.
 
@@ -98,16 +100,16 @@ The reference bench (`bench/reference/reference.sh`) measures the reference inve
 
 The n stacks are close to the lecture's W/N, and the p stacks are much slower than it predicts.
 
-The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the CI of commit 3ef27cd, the imbalances were as follows.
+The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the CI of commit COMMIT, the imbalances were as follows.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Worst arc at tt |
 |---|---|---|---|---|
-| geral_latbit_1 | 1.270 | 1.172 | 1.349 | D to Q, fall over rise |
-| geral_latrd_1 | 1.201 | 1.076 | 1.348 | D to Z, rise over fall |
-| geral_rdrv_4 | 1.200 | 1.139 | 1.246 | RE to Z enable, fall over rise |
+| geral_latbit_1 | 1.113 | 1.044 | 1.209 | D to Q, fall over rise |
+| geral_latrd_1 | 1.156 | 1.155 | 1.348 | RE to Z enable, rise over fall |
+| geral_rdrv_4 | 1.161 | 1.099 | 1.209 | RE to Z enable, fall over rise |
 | geral_camx_1 | 1.154 | 1.131 | 1.288 | WE to MATCH, rise over fall |
 
-The limits are 1.2 at tt and 1.5 at ss and ff, with a stretch of 1.1 at tt. geral_rdrv_4 meets 1.2 with 0.0001 to spare. The misses at tt (geral_latbit_1 and geral_latrd_1) are rows of `signoff/pending`.
+The limits are 1.2 at tt and 1.5 at ss and ff, which all four cells meet. None meets the stretch of 1.1 at tt.
 
 ## Planned cells
 
