@@ -10,6 +10,7 @@ namespace eval balance {
     variable supplies {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 }
 source [file join $balance::root geral network.tcl]
+source [file join $balance::root bench ngspice.tcl]
 
 # DESCRIPTION
 proc balance::load_description {cell path} {
@@ -546,27 +547,9 @@ proc balance::waveform {levels vdd inverted} {
 }
 
 # RUN
+# numdgt keeps the measured times to the 0.02 ps that the checks allow
 proc balance::simulate {folder deck} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-
-    set log [file join $folder ngspice.log]
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& $log} result]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice did not run to its end: $result (see $log)"
-    }
-    set errors [regexp -all -inline -line {^.*(?:\mError\M|\mERROR\M|\mFatal\M|failed!|\mno such vector\M|Timestep too small|aborted).*$} $text]
-    if {$errors ne {}} {
-        error "ngspice: [string trim [lindex $errors 0]] (see $log)"
-    }
-    return $text
+    return [ngspice_run $folder $deck {{set numdgt=10}}]
 }
 
 # Every measure under the heading, as name -> {value targ trig}

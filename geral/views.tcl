@@ -162,16 +162,7 @@ proc geral::views::BlockerMoves {description candidate extra plan net} {
         }
         foreach {start step} [list [expr {int(ceil($low - 0.5)) - 1}] -1 [expr {int(floor($high - 0.5)) + 1}] 1] {
             for {set to $start} {$to >= -1 && $to < [dict get $plan count]} {incr to $step} {
-                if {$to in $taken} {
-                    continue
-                }
-                set free 1
-                foreach strip {n p} {
-                    if {[dict exists $used $strip,$to] && [dict get $used $strip,$to] ne $other} {
-                        set free 0
-                    }
-                }
-                if {!$free} {
+                if {$to in $taken || ![SlotFree $used $to $other]} {
                     continue
                 }
                 set move [list via $other $to]
@@ -183,6 +174,16 @@ proc geral::views::BlockerMoves {description candidate extra plan net} {
         }
     }
     return [lmap item [lsort -integer -index 0 $moves] {lindex $item 1}]
+}
+
+# Whether neither strip holds a contact of another net at a slot
+proc geral::views::SlotFree {used slot net} {
+    foreach strip {n p} {
+        if {[dict exists $used $strip,$slot] && [dict get $used $strip,$slot] ne $net} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Slots for one more riser of a net: beside its pads, then at its contacts.
@@ -232,16 +233,7 @@ proc geral::views::RiserOptions {plan net} {
     }
     set vias {}
     for {set slot -1} {$slot < [dict get $plan count]} {incr slot} {
-        if {$slot in $taken} {
-            continue
-        }
-        set free 1
-        foreach strip {n p} {
-            if {[dict exists $used $strip,$slot] && [dict get $used $strip,$slot] ne $net} {
-                set free 0
-            }
-        }
-        if {$free} {
+        if {$slot ni $taken && [SlotFree $used $slot $net]} {
             lappend vias [list [expr {abs($slot - [lindex $own 0])}] [list via $net $slot]]
         }
     }

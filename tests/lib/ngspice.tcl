@@ -36,31 +36,8 @@ proc ngspice_bench_deck {text netlists process vdd temp} {
 }
 
 # RUNNING
-# Returns the log. A run that exits non-zero or prints an error is an
-# error, and so is any measure that failed.
-proc ngspice_run {folder deck} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-
-    set log [file join $folder ngspice.log]
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& $log} result]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-
-    set errors [regexp -all -inline -line {^.*(?:\mError\M|\mERROR\M|\mFatal\M|failed!|\mno such vector\M|Timestep too small|aborted).*$} $text]
-    if {[llength $errors] > 0} {
-        error "ngspice: [string trim [lindex $errors 0]] (see $log)"
-    }
-    if {$status != 0} {
-        error "ngspice exited with an error: $result (see $log)"
-    }
-    return $text
-}
+# The benches' own runner
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] bench ngspice.tcl]
 
 # FIGURES
 # Every "name = number" line under the measures' heading, in lower case.
