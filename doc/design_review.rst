@@ -204,11 +204,10 @@ Routability and leakage
        stops after 240 plans and names the nets that failed most. The ROM
        bits' tie stage joins the data gates to the rail through a riser
        from the rail's contact.
-     - ``tests/planned.test`` builds all eight planned descriptions.
-       rdmux2i_2, rdrv_2, rdrv_4, rom0_1, rom1_1, wldrv_4 and wlnand3_2
-       build and pass sign-off's drc on a scratch configuration. camx_1
-       still finds no routed plan (listed misses planned-2.1 and 3.1, row
-       ``plan:cell:geral_camx_1``).
+     - ``tests/planned.test`` builds the six planned descriptions, which
+       pass sign-off's drc on a scratch configuration. rdrv_4 and camx_1
+       are library cells now and pass the whole sign-off run; camx_1
+       routes in 19 sites.
        ``tests/route.test`` builds latbit_1 at its first routed attempt and
        refuses it one attempt short, and ``tests/euler.test`` and
        describe-6.1 cover the lecture example.

@@ -83,7 +83,7 @@ The router works in rounds over all kept orders. An order that fails gives every
 
 geral_rdrv_4 is a NAND and NOR pre-driver with a plain output pair. Inverted A goes to a NAND with RE, which pulls the output pfet's gate low, and to a NOR with REB, which pulls the output nfet's gate high, so the pair is off while RE is low. The Euler search gives this form 12 gate columns, and the folded three-state of drive 4 (`tests/cases/geral_rdrv_4_folded.tcl`) 22, because every device of its stack of two is 8 times the reference (6 n and 8 p fingers an input), and `tests/euler.test` holds the two counts. The pre-driver form builds in 19 sites, and the folded three-state built in 25 before it was replaced. The pre-driver is of minimum devices, and its nfets are widened from 0.42 to 0.56 um to match the output's nfet fingers, because the generator draws no width step inside a strip. The NOR keeps REB next to its output (`order written`), so its inner node stays charged while the driver is off and the enable's falling edge is not the slow one.
 
-geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, whose nfets have no legal split into two fingers of at least 0.42 um. The nfets are therefore one finger at the strip limit of 0.65 um, and the pfets keep W/N in two fingers of 0.86 um.
+geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, which would be drawn as two nfet fingers of 0.42 um and three pfet fingers of 0.80 um. The nfets are instead one finger at the strip limit of 0.65 um, and the pfets keep W/N in two fingers of 0.86 um, which balances the compare (see Benches) in fewer columns. The cell routes in 19 sites, exactly the area of dlxtp_1 plus xnor2_1.
 
 ## Benches
 
