@@ -100,7 +100,7 @@ The reference bench (`bench/reference/reference.sh`) measures the reference inve
 
 The n stacks are close to the lecture's W/N, and the p stacks are much slower than it predicts.
 
-The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the CI of commit COMMIT, the imbalances were as follows.
+The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the CI of commit 349e509, the imbalances were as follows.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Worst arc at tt |
 |---|---|---|---|---|
@@ -144,18 +144,18 @@ Every cell that builds is over its bound:
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 03f10c7 in a fresh clone with an empty HOME took these times.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 349e509 in a fresh clone with an empty HOME took these times.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 29.7 s | 28.0 s |
-| layout and netlists | 18.7 s | 29.0 s |
-| pin access | 1.9 s | 5.7 s |
-| extraction | 1.0 s | 1.3 s |
-| cell tests | 3.4 s | 6.1 s |
-| planned cells | 5.9 s | 8.6 s |
-| bench tests | 22.3 s | 21.9 s |
-| signoff run, one fault | 75.2 s | 120.7 s |
-| whole | 159 s | 221 s |
+| unit tests | 42.0 s | 41.4 s |
+| layout and netlists | 19.1 s | 31.3 s |
+| pin access | 2.6 s | 6.6 s |
+| extraction | 1.1 s | 1.6 s |
+| cell tests | 4.8 s | 6.9 s |
+| planned cells | 6.5 s | 9.2 s |
+| bench tests | 25.7 s | 23.6 s |
+| signoff run, one fault | 81.9 s | 129.4 s |
+| whole | 184 s | 250 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (166 plans, about 19 s on one core), geral_latrd_1 and geral_rdrv_4 (about 11 s each). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient. Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (140 plans, about 9 s). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient. Characterisation and the block are not built yet.
