@@ -348,7 +348,9 @@ proc geral::euler::strip_variants {description strip} {
         lassign [dict get [geral::network::networks $stage] $strip] tree top bottom
         set trees {}
         set seen [dict create]
-        foreach variant [variants $tree] {
+        set options [dict get $stage options]
+        set written [expr {[dict exists $options order] && [dict get $options order] eq "written"}]
+        foreach variant [expr {$written ? [list $tree] : [variants $tree]}] {
             set signature [lsort [lmap edge [geral::network::graph $variant $top $bottom x] {
                 list [dict get $edge gate] [dict get $edge a] [dict get $edge b]
             }]]

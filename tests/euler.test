@@ -531,6 +531,20 @@ test euler-22.5 {signal regions leave the rails out, at any place in the trail} 
         [geral::euler::SignalRegions {{a VGND x} break {b VGND y}}]
 } -result {2 2 2}
 
+test euler-20.2 {a stage with order written offers one series order, one without it both} -body {
+    geral::cell test_nor_written {
+        pins {A input B input Y output}
+        stage Y static {pulldown B+A size min order written}
+    }
+    geral::cell test_nor_free {
+        pins {A input B input Y output}
+        stage Y static {pulldown B+A size min}
+    }
+    lmap name {test_nor_written test_nor_free} {
+        expr {[llength [geral::euler::strip_variants $::geral::cells($name) p]] / 2}
+    }
+} -result {1 2}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
