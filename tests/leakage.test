@@ -6,14 +6,11 @@ set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $here lib ngspice.tcl]
 source [file join $here lib project.tcl]
+source [file join $root bench leakage.tcl]
 
-set benches [file join $root bench leakage]
-set latbit_netlist [file join $root build extracted geral_latbit_1.spice]
-
-# TYPICAL CORNER
-set process tt
-set vdd 1.8
-set temp 25
+set bench [file join $root bench leakage.tcl]
+set cases [file join $here cases]
+set extracted [file join $root build extracted]
 
 proc read_text {path} {
     set channel [open $path]
@@ -22,32 +19,162 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Every run has its own folder under one scratch folder, which is removed
 # when the file ends
 set scratch [scratch_folder]
 set runs 0
 
-proc simulate {deck} {
+proc run_folder {} {
     global scratch runs
     set folder [file join $scratch run[incr runs]]
     file mkdir $folder
-    return [ngspice_run $folder $deck]
+    return $folder
 }
 
-proc latbit_figures {text} {
-    global latbit_netlist process vdd temp
-    return [ngspice_figures [simulate [ngspice_bench_deck $text [list $latbit_netlist] $process $vdd $temp]]]
-}
+# TYPICAL CORNER
+# The header stands in for the one that signoff writes
+set process tt
+set vdd 1.8
+set temp 25
+set header [file join $scratch header.spice]
+write_text $header "[ngspice_kit_models $process]\n.param vdd=$vdd\n.temp $temp\n"
 
-# Replaces exactly one match, so that a test never runs an unchanged deck
-proc garble {text pattern replacement} {
-    if {[regsub -line $pattern $text $replacement text] != 1} {
-        error "the pattern $pattern is not in the deck exactly once"
+# The cell and its kit cells from build/extracted, as signoff gathers them
+# for a bench that names them
+proc netlist {cell} {
+    global extracted scratch
+    set path [file join $scratch $cell.spice]
+    set text ""
+    foreach name [concat $cell [dict keys [leakage::kit_cells $cell]]] {
+        append text [read_text [file join $extracted $name.spice]] \n
     }
-    return $text
+    write_text $path $text
+    return $path
 }
 
-# SINGLE DEVICES
+proc settings {cell} {
+    global header vdd temp process
+    return [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST [netlist $cell] \
+        SIGNOFF_CORNER ${process}_025C_1v80 SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
+}
+
+# Runs the bench as signoff does and returns its exit code, output and
+# error output. A setting given as {} is left unset.
+proc run_bench {arguments changes {path {}}} {
+    global env bench
+    set folder [run_folder]
+    set changes [dict merge [dict create SIGNOFF_DIR $folder] $changes]
+    if {$path ne {}} {
+        dict set changes PATH $path
+    }
+    set saved [dict create]
+    dict for {name value} $changes {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        if {$value eq {}} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
+    set errors [file join $folder stderr.txt]
+    set status [catch {exec tclsh $bench {*}$arguments 2> $errors} output options]
+    foreach name [dict keys $changes] {
+        if {[dict exists $saved $name]} {
+            set env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error $output
+        }
+    }
+    return [list $code $output [read_text $errors] $folder]
+}
+
+# A failed bench exits non-zero and prints no figure
+proc failure {result} {
+    lassign $result code output errors
+    if {$code == 0 || [regexp -line {^\w+ = } $output]} {
+        error "the bench did not fail: exit $code, output: $output"
+    }
+    return [string trim $errors]
+}
+
+proc printed {result name} {
+    lassign $result code output errors
+    if {$code != 0 || ![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "the bench printed no $name: exit $code, $errors"
+    }
+    return $value
+}
+
+# State lines, as text -> {cell kit}
+proc printed_states {output} {
+    set states [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(.*): (\S+), kit (\S+)$} $line -> text cell kit]} {
+            dict set states $text [list $cell $kit]
+        }
+    }
+    return $states
+}
+
+# HELD STATES
+proc state_texts {cell} {
+    global root
+    set model [balance::load_description $cell [file join $root cells $cell.tcl]]
+    return [lmap state [leakage::states $model] {dict get $state text}]
+}
+
+test leakage-1.1 {geral_latbit_1 holds each stored value with WE low and D at either level, and follows D with WE high} -body {
+    join [state_texts geral_latbit_1] \n
+} -result [join {
+    {D 0, WE 0, m 0}
+    {D 0, WE 0, m 1}
+    {D 0, WE 1, m 1}
+    {D 1, WE 0, m 0}
+    {D 1, WE 0, m 1}
+    {D 1, WE 1, m 0}
+} \n]
+
+test leakage-1.2 {geral_rdrv_4's Z is held at each rail while RE is low, and driven while RE is high} -body {
+    join [state_texts geral_rdrv_4] \n
+} -result [join {
+    {A 0, RE 0, Z held low}
+    {A 0, RE 0, Z held high}
+    {A 0, RE 1}
+    {A 1, RE 0, Z held low}
+    {A 1, RE 0, Z held high}
+    {A 1, RE 1}
+} \n]
+
+test leakage-1.3 {the state counts of the four cells} -body {
+    lmap cell {geral_latbit_1 geral_latrd_1 geral_rdrv_4 geral_camx_1} {
+        set texts [state_texts $cell]
+        list [llength $texts] [llength [lsearch -all $texts {*held*}]]
+    }
+} -result {{6 0} {18 12} {6 4} {12 0}}
+
+test leakage-1.4 {an output that floats is held only where it is a pin} -body {
+    set model [balance::load_description geral_rdrv_4 [file join $root cells geral_rdrv_4.tcl]]
+    dict set model pins [dict remove [dict get $model pins] Z]
+    dict set model pins Y output
+    leakage::states $model
+} -returnCodes error -match glob -result {net Z of geral_rdrv_4 floats in a legal state: A 0, RE 0*}
+
+# HAND CALCULATION
 # Current in pA from a rail at vdd through one device held off, with vdd
 # from drain to source. The device has no junction area, so only its
 # channel leaks.
@@ -69,20 +196,19 @@ proc off_current {model w l nf} {
         ".tran 1n 10n" \
         ".meas tran off avg par('-1e12*i(vrail)') from=5n to=10n" \
         ".end"] \n]
-    return [ngspice_figure [ngspice_figures [simulate $deck]] off]
+    return [ngspice_figure [ngspice_figures [ngspice_run [run_folder] $deck]] off]
 }
 
-# HAND CALCULATION
-# Holding 0 with D high (state q0_d1), m is at vdd, qi and Q are at 0, WE
-# is low and WEB high. Four devices are off with a rail across them:
+# Holding 0 with D high (D 1, WE 0, m 1), m is at vdd, qi and Q are at 0,
+# WE is low and WEB high. Four devices are off with a rail across them:
 #   pfet, gate m   VPWR to qi (the qi inverter)
 #   pfet, gate m   VPWR to Q (the Q inverter)
 #   nfet, gate WE  m at vdd to n1, which the D nfet holds at 0
 #   nfet, gate qi  n2 to VGND
-# so I(q0_d1) = Ip(qi) + Ip(Q) + In(WE) + In(qi). Every other device is on,
-# or has both ends at one level. n2 is charged through the WEB nfet to only
-# about vdd - Vt, so In(qi) at full vdd overstates it, but the nfets leak
-# far less than the pfets and the sum is close to Ip(qi) + Ip(Q).
+# so the state draws Ip(qi) + Ip(Q) + In(WE) + In(qi). Every other device
+# is on, or has both ends at one level. n2 is charged through the WEB nfet
+# to only about vdd - Vt, so In(qi) at full vdd overstates it, but the
+# nfets leak far less than the pfets and the sum is close to Ip(qi) + Ip(Q).
 proc hand_sum {netlist} {
     set groups {
         sky130_fd_pr__pfet_01v8 m
@@ -111,169 +237,246 @@ proc hand_sum {netlist} {
     return $sum
 }
 
-test leakage-1.1 {latbit_q0_d1 is the sum of its off devices within 30%} -body {
-    set figure [ngspice_figure [latbit_figures [read_text [file join $benches latbit.sp]]] latbit_q0_d1]
-    set expected [hand_sum $latbit_netlist]
+set latbit [run_bench geral_latbit_1 [settings geral_latbit_1]]
+
+test leakage-2.1 {geral_latbit_1 holding 0 with D high draws the sum of its off devices within 30%} -body {
+    set figure [lindex [dict get [printed_states [lindex $latbit 1]] {D 1, WE 0, m 1}] 0]
+    set expected [hand_sum [file join $extracted geral_latbit_1.spice]]
     set ratio [expr {$figure / $expected}]
     if {$ratio < 0.7 || $ratio > 1.3} {
-        error [format "latbit_q0_d1 is %.4g pA, the hand sum %.4g pA" $figure $expected]
+        error [format "the state draws %.4g pA, the hand sum %.4g pA" $figure $expected]
     }
     return ok
 } -result ok
 
-# GARBLED MEASURES
-test leakage-2.1 {a window after the run is no figure} -body {
-    set text [read_text [file join $benches latbit.sp]]
-    latbit_figures [garble $text {^(\.meas tran supply_q0_d0 .*) from=\{t_from\} to=\{t_to\}$} {\1 from={t_to+1m} to={t_to+2m}}]
-} -returnCodes error -match glob -result {the window of supply_q0_d0 lies outside the run*}
+test leakage-2.2 {the printed worsts are the largest state figures, and the ratio is theirs} -body {
+    lassign $latbit code output
+    set states [printed_states $output]
+    set cells [lmap {text pair} $states {lindex $pair 0}]
+    set kits [lmap {text pair} $states {lindex $pair 1}]
+    set worst [printed $latbit worst]
+    set kitWorst [printed $latbit kit_worst]
+    list [dict size $states] \
+        [expr {abs($worst - [tcl::mathfunc::max {*}$cells]) < 1e-3 * $worst}] \
+        [expr {abs($kitWorst - [tcl::mathfunc::max {*}$kits]) < 1e-3 * $kitWorst}] \
+        [expr {abs([printed $latbit ratio] - $worst / $kitWorst) < 1e-5}]
+} -result {6 1 1 1}
 
-test leakage-2.2 {a current through a source that does not exist is no figure} -body {
-    set text [read_text [file join $benches latbit.sp]]
-    latbit_figures [garble $text {i\(vpwr_q0_d0\)} {i(vpwr_q9_d9)}]
-} -returnCodes error -match glob -result {ngspice: *vpwr_q9_d9*}
+set latrd [run_bench geral_latrd_1 [settings geral_latrd_1]]
 
-test leakage-2.3 {a copy that stored the other value voids the run} -body {
-    set text [read_text [file join $benches latbit.sp]]
-    latbit_figures [garble $text {^vd_q1_d1 d_q1_d1 0 \{vdd\}$} {vd_q1_d1 d_q1_d1 0 0}]
-} -returnCodes error -match glob -result {ngspice: *Bad value*}
-
-test leakage-2.4 {a figure that the deck no longer prints is an error} -body {
-    set text [read_text [file join $benches latbit.sp]]
-    set figures [latbit_figures [garble $text {^\.meas tran latbit_worst .*$} {}]]
-    ngspice_figure $figures latbit_worst
-} -returnCodes error -result {no figure latbit_worst was printed}
-
-test leakage-2.5 {a garbled number is an error} -body {
-    ngspice_figures "  Measurements for Transient Analysis\n\nlatbit_q0_d0        =  5.6048e+0x2\n"
-} -returnCodes error -match glob -result {the measure latbit_q0_d0 is not a number*}
-
-test leakage-2.6 {a failed measure is an error} -body {
-    ngspice_figures "  Measurements for Transient Analysis\n\nlatbit_q1_d1        =   failed\n"
-} -returnCodes error -result {the measure latbit_q1_d1 failed}
-
-test leakage-2.7 {an empty log has no figure} -body {
-    ngspice_figure [ngspice_figures ""] latbit_q0_d0
-} -returnCodes error -result {no figure latbit_q0_d0 was printed}
-
-# STUB DECKS
-# The figure lines of a bench run on constant measures, with no circuit.
-# One plain measure is kept, because ngspice runs no analysis in batch mode
-# without one.
-proc stub_figures {stubs lines} {
-    global vdd
-    set deck [list "* stub" "vstub stub 0 dc 1" "rstub stub 0 1k" ".param vdd=$vdd" ".tran 1n 2n" \
-        ".meas tran stub_level avg v(stub) from=0 to=2n"]
-    dict for {name value} $stubs {
-        lappend deck ".meas tran $name param='$value'"
-    }
-    lappend deck {*}$lines .end
-    return [ngspice_figures [simulate [join $deck \n]]]
-}
-
-proc figure_lines {text} {
-    set lines [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\.meas tran (\w+) param='(.*)'$} $line -> name expression]} {
-            dict set lines $name [list $line $expression]
-        }
-    }
-    return $lines
-}
-
-proc evaluate {expression values} {
-    set text ""
-    foreach token [regexp -all -inline {[A-Za-z_]\w*|[^A-Za-z_]+} $expression] {
-        if {[dict exists $values $token]} {
-            set token [dict get $values $token]
-        }
-        append text $token
-    }
-    return [expr $text]
-}
+# The read port off with Z held low is the state that the review found
+# at 445 pA; the kit's buffer, off in the same state, leaks far less
+test leakage-2.3 {geral_latrd_1 measures its read port off with Z held at either rail, and the kit pair in the same states} -body {
+    lassign $latrd code output errors
+    set states [printed_states $output]
+    list $code [dict size $states] [llength [lsearch -all [dict keys $states] {*Z held low}]] \
+        [llength [lsearch -all [dict keys $states] {*Z held high}]]
+} -result {0 18 6 6}
 
 # WORST STATE
-# Each worst must name every state of its prefix, and must pick the largest
-# wherever it stands among them.
-set worsts {
-    latbit.sp latbit_worst
-    latrd.sp latrd_worst
-    latrd.sp latrd_read_worst
-    kit.sp kit_latch_worst
-    kit.sp kit_pair_worst
-}
-set index 0
-foreach {deck worst} $worsts {
-    incr index
-    set lines [figure_lines [read_text [file join $benches $deck]]]
-    set prefix [string range $worst 0 end-6]
-    set states {}
-    foreach name [dict keys $lines] {
-        if {[regexp "^${prefix}_q\[01\]_d\[01\]\$" $name]} {
-            lappend states $name
-        }
+proc records {pairs} {
+    set records {}
+    set number 0
+    foreach {cell kit} $pairs {
+        lappend records [dict create text state[incr number] geral $cell kit $kit]
     }
-    set states [lsort $states]
-    lassign [dict get $lines $worst] line expression
-
-    test leakage-3.$index.0 "$worst names every state of $deck and nothing else" -body {
-        lsort -unique [lsearch -all -inline -not [regexp -all -inline {[A-Za-z_]\w*} $expression] max]
-    } -result $states
-
-    set position 0
-    foreach state $states {
-        incr position
-        test leakage-3.$index.$position "$worst picks $state when it is the largest" -body {
-            set stubs [dict create]
-            set value 100
-            foreach other $states {
-                dict set stubs $other [expr {$other eq $state ? 900.0 : [incr value 100]}]
-            }
-            ngspice_figure [stub_figures $stubs [list $line]] $worst
-        } -result 900.0
-    }
+    return $records
 }
 
-# STORED LEVEL GUARDS
-# Each state figure is printed only while its copy holds its level within
-# 10% of vdd of the rail. 1 mV inside gives the figure, 1 mV past voids the
-# run.
-set index 0
-set states {}
-set guarded {}
-foreach deck {latbit.sp latrd.sp kit.sp} {
-    dict for {name entry} [figure_lines [read_text [file join $benches $deck]]] {
-        lassign $entry line expression
-        if {[regexp {_q[01]_d[01]$} $name]} {
-            lappend states $name
-        }
-        if {![regexp {^(\w+) ([<>]) [0-9.]+\*vdd \? (.+) : 1/0$} $expression -> held sense value]} {
-            continue
-        }
-        lappend guarded $name
-        incr index
-        set limit [expr {$sense eq "<" ? 0.1 * $vdd : 0.9 * $vdd}]
-        set step [expr {$sense eq "<" ? -0.001 : 0.001}]
-        set values [dict create]
-        set number 10
-        foreach token [regexp -all -inline {[A-Za-z_]\w*} $value] {
-            dict set values $token [incr number 10]
-        }
+test leakage-3.1 {the worst of the cell is the largest, first} -body {
+    dict get [leakage::worst [records {9.0 1.0 2.0 3.0}] geral] text
+} -result state1
 
-        test leakage-4.$index.1 "$name is printed 1 mV inside its limit" -body {
-            set stubs [dict merge $values [dict create $held [expr {$limit + $step}]]]
-            expr {[ngspice_figure [stub_figures $stubs [list $line]] $name] == [evaluate $value $values]}
-        } -result 1
+test leakage-3.2 {the worst of the cell is the largest, last} -body {
+    dict get [leakage::worst [records {2.0 3.0 9.0 1.0}] geral] text
+} -result state2
 
-        test leakage-4.$index.2 "$name voids the run 1 mV past its limit" -body {
-            set stubs [dict merge $values [dict create $held [expr {$limit - $step}]]]
-            stub_figures $stubs [list $line]
-        } -returnCodes error -match glob -result {ngspice: *Bad value*}
-    }
+test leakage-3.3 {the worst of the kit is the largest, first} -body {
+    dict get [leakage::worst [records {1.0 9.0 3.0 2.0}] kit] text
+} -result state1
+
+test leakage-3.4 {the worst of the kit is the largest, last} -body {
+    dict get [leakage::worst [records {3.0 2.0 1.0 9.0}] kit] text
+} -result state2
+
+# LIMITS
+# The levels of a state are read within 10% of vdd of the logic's level,
+# and every copy must draw current
+proc geral_latbit {} {
+    global root
+    return [balance::load_description geral_latbit_1 [file join $root cells geral_latbit_1.tcl]]
 }
 
-test leakage-4.0 {every state figure of the three decks is guarded} -body {
-    list [llength $states] [expr {[lsort $guarded] eq [lsort $states]}]
-} -result {20 1}
+# Level figures of the first state of geral_latbit_1, every probe at its
+# level but the one named, which is moved by the offset
+proc levels {probed offset} {
+    global vdd
+    set model [geral_latbit]
+    set state [lindex [leakage::states $model] 0]
+    set figures [dict create]
+    set source {D - WE - WEB -}
+    set points [leakage::probes $model [leakage::kit_cells geral_latbit_1] 1 $source]
+    foreach probe $points index [balance::indices [llength $points]] {
+        lassign $probe copy net
+        set value [expr {[dict get $state values $net] * $vdd}]
+        if {[list $copy $net] eq $probed} {
+            set value [expr {$value + $offset}]
+        }
+        dict set figures level_1_$index [list $value {} {}]
+    }
+    leakage::check_levels $model [list $state] $figures $vdd
+    return ok
+}
+
+test leakage-4.1 {a high level 1 mV inside its margin is taken} -body {
+    levels {{kit cells} Q} [expr {-0.1 * $vdd + 0.001}]
+} -result ok
+
+test leakage-4.2 {a high level 1 mV past its margin is refused} -body {
+    levels {{kit cells} Q} [expr {-0.1 * $vdd - 0.001}]
+} -returnCodes error -result {the kit cells left Q at 1.619 V, not 1.8 V, in the state D 0, WE 0, m 0}
+
+test leakage-4.3 {a low level 1 mV inside its margin is taken} -body {
+    levels {cell m} [expr {0.1 * $vdd - 0.001}]
+} -result ok
+
+test leakage-4.4 {a low level 1 mV past its margin is refused} -body {
+    levels {cell m} [expr {0.1 * $vdd + 0.001}]
+} -returnCodes error -result {the cell left m at 0.181 V, not 0 V, in the state D 0, WE 0, m 0}
+
+proc currents {cell kit} {
+    set state [dict create text {D 0, WE 0, m 0}]
+    set figures [dict create geral_1 [list $cell {} {}] kit_1 [list $kit {} {}]]
+    return [dict get [lindex [leakage::currents [list $state] $figures] 0] geral]
+}
+
+test leakage-4.5 {a current just above zero is a figure} -body {
+    currents 1e-6 5.0
+} -result 1e-6
+
+test leakage-4.6 {a cell copy that draws no current is refused} -body {
+    currents 0.0 5.0
+} -returnCodes error -result {the geral copy draws 0.0 pA in the state D 0, WE 0, m 0}
+
+test leakage-4.7 {a kit copy that returns current is refused} -body {
+    currents 5.0 -0.2
+} -returnCodes error -result {the kit copy draws -0.2 pA in the state D 0, WE 0, m 0}
+
+# The preparation must end before the averaging window opens
+proc deck_with_phase {phase} {
+    global header
+    set saved $leakage::phase
+    set leakage::phase $phase
+    set model [geral_latbit]
+    set status [catch {leakage::deck $model [leakage::states $model] [balance::paths $model] \
+        [netlist geral_latbit_1] $header tt_025C_1v80 1.8} result]
+    set leakage::phase $saved
+    if {$status} {
+        error $result
+    }
+    return [regexp -line {^\.tran } $result]
+}
+
+test leakage-4.8 {a preparation that ends just before the window is taken} -body {
+    set longest [tcl::mathfunc::max {*}[lmap path [dict values [balance::paths [geral_latbit]]] {llength $path}]]
+    deck_with_phase [expr {$leakage::from / $longest * 0.999}]
+} -result 1
+
+test leakage-4.9 {a preparation that reaches the window is refused} -body {
+    set longest [tcl::mathfunc::max {*}[lmap path [dict values [balance::paths [geral_latbit]]] {llength $path}]]
+    deck_with_phase [expr {$leakage::from / $longest * 1.001}]
+} -returnCodes error -match glob -result {the preparation of * s reaches into the window from 0.05 s}
+
+# MISSING AND GARBLED INPUTS
+test leakage-5.1 {a missing netlist stops the bench} -body {
+    failure [run_bench geral_latbit_1 [dict merge [settings geral_latbit_1] \
+        [dict create SIGNOFF_NETLIST [file join $scratch none.spice]]]]
+} -match glob -result {leakage: no file */none.spice}
+
+test leakage-5.2 {a netlist without the kit cell stops the bench} -body {
+    set path [file join $scratch alone.spice]
+    write_text $path [read_text [file join $extracted geral_latbit_1.spice]]
+    failure [run_bench geral_latbit_1 [dict merge [settings geral_latbit_1] [dict create SIGNOFF_NETLIST $path]]]
+} -match glob -result {leakage: */alone.spice has no .subckt sky130_fd_sc_hd__dlxtp_1}
+
+test leakage-5.3 {a cell with no kit cells named stops the bench} -body {
+    failure [run_bench {geral_nand2_1 tests/cases/geral_nand2_1.tcl} [settings geral_latbit_1]]
+} -result {leakage: no kit cells are named for geral_nand2_1}
+
+test leakage-5.4 {a kit pin that the kit cell lacks stops the deck} -body {
+    set saved $leakage::kits
+    dict set leakage::kits geral_latbit_1 cells sky130_fd_sc_hd__dlxtp_1 {D D GATE_N WE Q Q}
+    set model [geral_latbit]
+    set status [catch {leakage::deck $model [leakage::states $model] [balance::paths $model] \
+        [netlist geral_latbit_1] $header tt_025C_1v80 1.8} result]
+    set leakage::kits $saved
+    list $status $result
+} -result {1 {the .subckt of sky130_fd_sc_hd__dlxtp_1 has no port GATE_N}}
+
+test leakage-5.5 {an unset corner stops the bench} -body {
+    failure [run_bench geral_latbit_1 [dict merge [settings geral_latbit_1] [dict create SIGNOFF_VDD {}]]]
+} -result {leakage: SIGNOFF_VDD is not set}
+
+# CANNED LOGS
+# The deck of the real run with a stand-in ngspice that prints the log of
+# that run, edited. Each edit must match exactly once.
+set canned_log [read_text [file join [lindex $latbit 3] ngspice.log]]
+
+proc edit {text pattern replacement} {
+    if {[regsub -line -- $pattern $text $replacement text] != 1} {
+        error "the pattern $pattern is not in the log exactly once"
+    }
+    return $text
+}
+
+proc canned_run {edits {status 0}} {
+    global canned_log env
+    set text $canned_log
+    foreach {pattern replacement} $edits {
+        set text [edit $text $pattern $replacement]
+    }
+    set folder [run_folder]
+    write_text [file join $folder canned.log] $text
+    write_text [file join $folder ngspice] "#!/bin/sh\ncat '[file join $folder canned.log]'\nexit $status\n"
+    file attributes [file join $folder ngspice] -permissions 0755
+    return [run_bench geral_latbit_1 [settings geral_latbit_1] $folder:$env(PATH)]
+}
+
+test leakage-6.1 {the unedited log gives the real run's figures} -body {
+    expr {[printed [canned_run {}] worst] == [printed $latbit worst]}
+} -result 1
+
+test leakage-6.2 {a failed current measure stops the bench} -body {
+    failure [canned_run {{^(geral_3\s+=\s+)\S+.*$} {\1failed}}]
+} -match glob -result {leakage: the measure geral_3 is not a number*}
+
+test leakage-6.3 {a garbled number stops the bench} -body {
+    failure [canned_run {{^(kit_2\s+=\s+\S+?)e} {\1x}}]
+} -match glob -result {leakage: the measure kit_2 is not a number*}
+
+test leakage-6.4 {a missing current stops the bench} -body {
+    failure [canned_run {{^geral_5\s+=.*\n} {}}]
+} -result {leakage: ngspice printed no geral_5}
+
+test leakage-6.5 {a missing level stops the bench} -body {
+    failure [canned_run {{^level_4_0\s+=.*\n} {}}]
+} -result {leakage: ngspice printed no level_4_0}
+
+test leakage-6.6 {a line among the measures that is no figure stops the bench} -body {
+    failure [canned_run [list {^(level_2_1\s+=.*)$} "\\1\nwarning: the transient step was cut"]]
+} -match glob -result {leakage: garbled line among the measures: warning*}
+
+test leakage-6.7 {an error in the log stops the bench} -body {
+    failure [canned_run [list {^(geral_1\s+=.*)$} "\\1\nError: no such vector vg1"]]
+} -match glob -result {leakage: ngspice: Error: no such vector vg1*}
+
+test leakage-6.8 {an ngspice that exits non-zero stops the bench} -body {
+    failure [canned_run {} 1]
+} -match glob -result {leakage: ngspice did not run to its end*}
+
+test leakage-6.9 {a log without measures stops the bench} -body {
+    failure [canned_run {{^\s*Measurements for Transient Analysis.*$} {}}]
+} -result {leakage: ngspice printed no measurements}
 
 file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]

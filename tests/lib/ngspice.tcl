@@ -18,6 +18,25 @@ proc ngspice_models {process} {
     return [join $lines \n]
 }
 
+# The same files with what the kit's cells need as well (special_nfet_01v8
+# and the other devices that the hd cells draw), in the order that signoff
+# writes them into its header
+proc ngspice_kit_models {process} {
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines [list [ngspice_models $process]]
+    set names [list continuous/parameters_cap_nom continuous/models_bjt continuous/models_diodes \
+        continuous/models_resistors continuous/models_capacitors corners/$process corners/$process/specialized_cells \
+        rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin]
+    foreach name $names {
+        set path [file join $folder $name.spice]
+        if {![file exists $path]} {
+            error "no model file $path"
+        }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}
+
 # BENCH DECKS
 # A [[bench]] deck wrapped as signoff runs it: models, supply and
 # temperature ahead of the cell netlists, then the deck less its title.
