@@ -114,8 +114,8 @@ Second review
        reads its own inverter keeps it from 150 ps (tt) and 225 ps (ss). The
        lead that the five-column bit needs was not measured here; the review
        probe gave 600 ps at tt and 850 ps at ss.
-       geral_latbit_1 drives Q from a separate inverter (seven columns with
-       the split enables, nine sites).
+       geral_latbit_1 drives Q from a separate inverter (eight columns with
+       the split enables, 11 sites).
      - The spec row ``geral_latbit_1_q_load_write`` (Q above 90% of vdd
        after the write with 100 fF and a 0.4 ns lead, at every corner, on
        the extracted netlist), and the fault
@@ -182,8 +182,8 @@ Routability and leakage
        all four orientations. Other nets' met1 is kept off pin pads, tabs,
        bars and input risers. It still crosses latrd_1's Z riser on the 0.85
        and 2.21 tracks (``plan:rule:met1_clear_of_pins``, listed miss
-       cells-9.2), because with every pin shape kept clear no plan of
-       latrd_1 routed in 1200 attempts. ``tests/route.test`` tests the crossing and
+       cells-9.2), because with every pin shape kept clear none of the 240
+       plans that the search tries for latrd_1 routed. ``tests/route.test`` tests the crossing and
        track checks, ``tests/cells.test`` counts free tracks from the LEF,
        and ``tests/pin_access.test`` compares one pin's count with the
        generator's own.
@@ -261,8 +261,9 @@ Column counts before layout
 
 The counts below come from ``tclsh scripts/count_columns.tcl``, run on the
 commit that added this table, before the routability rules. Risers and pin
-tracks now widen most cells, so the sites of the two built cells are those
-of ``tests/cells.test`` (11 and 19), not these. The two built cells use ``cells/``; the other
+tracks now widen most cells, so the sites of the built cells are those of
+the README's cell table, which ``tests/cells.test`` holds as site budgets,
+not these. The built cells use ``cells/``; the other
 descriptions are first sketches in ``doc/planned/``, written only for this
 count. The ROM bits were left out, because their tied input was not drawn
 then. What the planned descriptions now build to is in the README.
