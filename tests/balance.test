@@ -364,6 +364,70 @@ test balance-5.2 {geral_latrd_1's enable arcs start from the opposite level left
         [regexp -line {^RE/REB -> Z disable: left out} [lindex $latrd 1]] [string is double -strict [imbalance $latrd]]
 } -result {1 6 1 1 1}
 
+# OWN DECK
+# The D -> Q arc of geral_latbit_1 in a deck written here, so that a wrong
+# ramp, load or threshold in the bench moves its printed delays off these.
+# With WE high and WEB low the latch is transparent, and m follows D from
+# the operating point, so each edge has exactly one side state.
+proc subckt_ports {path cell} {
+    foreach {number text} [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $text]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lsearch -all -inline -not -regexp [lrange $words 2 end] =]
+        }
+    }
+    error "$path has no .subckt $cell"
+}
+
+proc transparent_delays {netlist} {
+    global scratch runs vdd
+    set drive 1
+    set ramp [expr {0.1e-9 / 0.6}]      ;# 0.1 ns from 20 to 80%
+    set load [expr {$drive * 9e-15}]
+    set half [expr {0.5 * $vdd}]
+    set start 2e-9
+    set stop 4e-9
+
+    set lines [list "* geral_latbit_1 D to Q with WE high" [ngspice_models tt] ".temp 25" ".include $netlist" "" \
+        "vpwr vpwr 0 $vdd" "vwe we 0 $vdd" "vweb web 0 0"]
+    set measures {}
+    foreach edge {rise fall} from [list 0 $vdd] to [list $vdd 0] {
+        set nodes [dict create D d_$edge WE we WEB web VPWR vpwr VPB vpwr VGND 0 VNB 0 Q q_$edge]
+        set connections {}
+        foreach port [subckt_ports $netlist geral_latbit_1] {
+            if {![dict exists $nodes $port]} {
+                error "port $port of geral_latbit_1 is not connected"
+            }
+            lappend connections [dict get $nodes $port]
+        }
+        lappend lines "" "vd_$edge d_$edge 0 pwl(0 $from $start $from [expr {$start + $ramp}] $to)" \
+            "x$edge $connections geral_latbit_1" "c$edge q_$edge 0 $load"
+        lappend measures ".meas tran $edge trig v(d_$edge) val=$half td=$start $edge=1\
+            targ v(q_$edge) val=$half td=$start $edge=1"
+    }
+    lappend lines "" ".tran 1e-12 $stop 0 1e-12" {*}$measures ".end"
+
+    set folder [file join $scratch run[incr runs]]
+    file mkdir $folder
+    set figures [ngspice_figures [ngspice_run $folder [join $lines \n]]]
+    return [list [ngspice_figure $figures rise] [ngspice_figure $figures fall]]
+}
+
+test balance-5.3 {geral_latbit_1's printed D -> Q delays are within 1 ps of those of a deck written here} -body {
+    set pattern {^D -> Q: rise ([0-9.]+) ps \((.*)\), fall ([0-9.]+) ps \((.*)\), ratio}
+    if {![regexp -line $pattern [lindex $latbit 1] -> printedRise riseSide printedFall fallSide]} {
+        error "the bench printed no D -> Q arc"
+    }
+    lassign [transparent_delays [file join $netlists geral_latbit_1.spice]] rise fall
+    set wrong {}
+    foreach edge {rise fall} printed [list $printedRise $printedFall] own [list $rise $fall] {
+        if {abs($printed - $own * 1e12) > 1.0} {
+            lappend wrong [format "%s: printed %.2f ps, own deck %.2f ps" $edge $printed [expr {$own * 1e12}]]
+        }
+    }
+    list $riseSide $fallSide $wrong
+} -result {{WE 1, m 1} {WE 1, m 0} {}}
+
 # CANNED LOGS
 # The deck of the real run with a stand-in ngspice that prints the log of
 # that run, edited. Each edit must match exactly once.
