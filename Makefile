@@ -1,4 +1,5 @@
 CELLS := geral_latbit_1 geral_latrd_1 geral_rdrv_4 geral_camx_1
+KIT_CELLS := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__xnor2_1
 PLANNED := $(sort $(basename $(notdir $(wildcard doc/planned/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -24,8 +25,10 @@ schematics:
 	@for cell in $(CELLS); do scripts/netlist.sh $$cell build/xschem || exit 1; done
 
 # EXTRACTION
-extract: all
-	signoff extract signoff/geral.toml
+# The kit cells that ours replace are extracted beside them for the
+# leakage tests
+extract:
+	signoff extract signoff/geral.toml $(CELLS) $(KIT_CELLS)
 
 # PIN ACCESS
 # OpenROAD's access points for every pin in every orientation, from the
