@@ -137,11 +137,11 @@ test route-3.6 {wires on the lowest and highest tracks, in both orders} -body {
 
 test route-3.7 {a met1 shape cut short is refused} -body {
     geral::route::free_tracks {{X m1 0 0.44 1}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 0.44 1' is not four coordinates}
 
 test route-3.8 {a met1 shape with a garbled coordinate is refused} -body {
     geral::route::free_tracks {{X m1 0 x 1 0.58}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 x 1 0.58' has a coordinate that is not a number}
 
 # OUTSIDE
 test route-4.1 {a shape 0.005 um past each edge is reported} -body {
@@ -164,11 +164,11 @@ test route-4.3 {a plan without a height is refused} -body {
 
 test route-4.4 {a shape cut short is refused} -body {
     geral::route::outside [dict create width 1.38 height 2.72] {{li1 {0 1.0 0.2}}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 1.0 0.2' is not four coordinates}
 
 test route-4.5 {a shape with a garbled coordinate is refused} -body {
     geral::route::outside [dict create width 1.38 height 2.72] {{li1 {0 x 0.2 1.2}}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 x 0.2 1.2' has a coordinate that is not a number}
 
 # CHECKS BEFORE WRITING
 # geral_latbit_1 as routed, with shapes added to its met1. Q's own met1
@@ -333,9 +333,10 @@ test route-10.2 {with nothing to avoid, or nothing clear, the first track with b
     list [geral::route::Kept $sites] [geral::route::Kept [lrange $sites 0 1] $both]
 } -result {{{0.69 1.19} {0.69 1.53}} {{0.69 1.19} {0.69 1.53}}}
 
+# Kept has no check of its own, so the refusal comes from Landing
 test route-10.3 {a site that is not two numbers is refused} -body {
     geral::route::Kept {{0.69}} $avoid
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {wrong # args: should be "Landing x y"}
 
 # RISER MOVES
 # geral_camx_1 as its storage loop and compare stage laid apart, written
