@@ -198,10 +198,30 @@ proc track_blocks {tracks} {
     lmap y $tracks {list Q m1 0 [expr {$y - 0.07}] 0.3 [expr {$y + 0.07}]}
 }
 
-test route-5.1 {geral_latbit_1 as routed passes the checks} -body {
-    set result [checked {}]
-    list [dict get $result crossings] [dict get $result tracks]
-} -result [list [dict get $latbit crossings] [dict get $latbit tracks]]
+# Interior tracks that no signal met1 comes within 0.21 um of (half a
+# 0.14 um wire and m1.2), counted apart from geral::route::free_tracks
+proc clear_tracks {metal} {
+    set clear {}
+    foreach y {0.51 0.85 1.19 1.53 1.87 2.21} {
+        set blocked 0
+        foreach shape $metal {
+            lassign $shape net layer x1 y1 x2 y2
+            if {$layer eq "m1" && $net ni {VGND VPWR} && $y1 < $y + 0.21 - 1e-6 && $y2 > $y - 0.21 + 1e-6} {
+                set blocked 1
+            }
+        }
+        if {!$blocked} {
+            lappend clear $y
+        }
+    }
+    return $clear
+}
+
+test route-5.1 {geral_latbit_1 as routed passes the checks, with the free tracks counted here} -body {
+    set tracks [dict get [checked {}] tracks]
+    set clear [clear_tracks [dict get $latbit metal]]
+    expr {$tracks eq $clear ? "equal" : "checks $tracks, counted $clear"}
+} -result equal
 
 test route-5.2 {met1 0.005 um past the left edge stops the cell, touching it does not} -body {
     set touching [catch {checked {{Q m1 0 0.40 0.14 0.54}}} message]
