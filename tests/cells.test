@@ -8,6 +8,16 @@ source [file join $root tests lib project.tcl]
 
 set build [file join $root build]
 
+# SITE BUDGETS
+# Each cell is held to its present width, so that a change that widens it
+# is seen. A cell that is made narrower or wider on purpose is updated here.
+set site_budgets {
+    geral_latbit_1 11
+    geral_latrd_1  17
+    geral_rdrv_4   19
+    geral_camx_1   19
+}
+
 proc file_text {path} {
     set channel [open $path]
     set text [read $channel]
@@ -159,13 +169,17 @@ foreach name [listed_cells $root] {
     }
 }
 
-# SITE BUDGETS
+# SITES
 set index 0
-foreach {name budget} {geral_latbit_1 12 geral_latrd_1 20} {
+foreach name [listed_cells $root] {
     incr index
-    test cells-3.$index "$name fits in $budget sites" -body {
+    test cells-3.$index "$name fits in its site budget" -body {
+        if {![dict exists $site_budgets $name]} {
+            return "no site budget"
+        }
+        set budget [dict get $site_budgets $name]
         set sites [expr {round([lef_width [file join $build lef $name.lef]] / $geral::tech::site)}]
-        expr {$sites <= $budget ? "fits" : "$sites sites"}
+        expr {$sites <= $budget ? "fits" : "$sites sites, budget $budget"}
     } -result fits
 }
 
