@@ -117,30 +117,6 @@ proc geral::network::leaves {tree} {
     return $names
 }
 
-proc geral::network::expression {tree} {
-    switch -- [lindex $tree 0] {
-        leaf {return [lindex $tree 1]}
-        series {
-            set parts {}
-            foreach child [lindex $tree 1] {
-                set text [expression $child]
-                if {[lindex $child 0] eq "parallel"} {
-                    set text "($text)"
-                }
-                lappend parts $text
-            }
-            return [join $parts *]
-        }
-        parallel {
-            set parts {}
-            foreach child [lindex $tree 1] {
-                lappend parts [expression $child]
-            }
-            return [join $parts +]
-        }
-    }
-}
-
 # DUAL GRAPH
 # Each enclosed region of the planar pull-down graph becomes a node and
 # each device an edge across its own. For a series-parallel network this
