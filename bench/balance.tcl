@@ -315,7 +315,7 @@ proc balance::measurements {model} {
 
     set found {}
     set seen [dict create]
-    foreach index [indices [llength $inputs]] {
+    foreach index [geral::network::indices [llength $inputs]] {
         foreach vector [vectors [llength $inputs]] {
             foreach seed [vectors [llength $seeded]] {
                 set values [unknown $model]
@@ -357,17 +357,9 @@ proc balance::measurements {model} {
     return $found
 }
 
-proc balance::indices {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
-    }
-    return $values
-}
-
 proc balance::side_text {model index values seeded} {
     set parts {}
-    foreach input [dict get $model inputs] position [indices [llength [dict get $model inputs]]] {
+    foreach input [dict get $model inputs] position [geral::network::indices [llength [dict get $model inputs]]] {
         if {$position != $index} {
             lappend parts "[lindex $input 0] [dict get $values [lindex $input 0]]"
         }
@@ -401,7 +393,7 @@ proc balance::paths {model} {
     while {$queue ne {}} {
         set queue [lassign $queue entry]
         lassign $entry state vector path
-        foreach index [indices $count] {
+        foreach index [geral::network::indices $count] {
             set next [lreplace $vector $index $index [expr {1 - [lindex $vector $index]}]]
             set reached [settle $model [apply $model $next $state]]
             set key [state_key $model $reached]
@@ -489,7 +481,7 @@ proc balance::deck {model measurements paths ports header netlist corner vdd} {
     set lines [list "balance_$cell: rise and fall delay of every arc at $corner" \
         ".include $header" ".include $netlist" "" "vpwr vpwr 0 [number $vdd]"]
     set measures {}
-    foreach measurement $measurements sequence $sequences number [indices [llength $measurements]] {
+    foreach measurement $measurements sequence $sequences number [geral::network::indices [llength $measurements]] {
         incr number
         set instance k$number
         set index [dict get $measurement input]
@@ -499,7 +491,7 @@ proc balance::deck {model measurements paths ports header netlist corner vdd} {
         set steps [concat [lrepeat [expr {$longest - [llength $sequence]}] [lindex $sequence 0]] $sequence [list $flipped]]
 
         lappend lines "" "* [input_name $input] [expr {[lindex $vector $index] ? "falling" : "rising"}] ([dict get $measurement side])"
-        foreach other $inputs position [indices [llength $inputs]] {
+        foreach other $inputs position [geral::network::indices [llength $inputs]] {
             lassign $other pin complement
             set levels [lmap entry $steps {lindex $entry $position}]
             lappend lines "v${instance}_$pin ${instance}_$pin 0 pwl([waveform $levels $vdd 0])"
@@ -535,7 +527,7 @@ proc balance::waveform {levels vdd inverted} {
     variable ramp
     set levels [lmap level $levels {expr {$inverted ? 1 - $level : $level}}]
     set points [list 0 [number [expr {[lindex $levels 0] * $vdd}]]]
-    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] index [indices [llength $levels]] {
+    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] index [geral::network::indices [llength $levels]] {
         if {$level == $previous} {
             continue
         }
@@ -611,7 +603,7 @@ proc balance::delays {model measurements figures start vdd} {
     variable margin
     set inputs [dict get $model inputs]
     set records {}
-    foreach measurement $measurements number [indices [llength $measurements]] {
+    foreach measurement $measurements number [geral::network::indices [llength $measurements]] {
         incr number
         set count 0
         foreach entry [dict get $measurement edges] {

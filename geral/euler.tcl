@@ -295,7 +295,7 @@ proc geral::euler::Permuted {tree} {
         lappend childOptions [Permuted $child]
     }
     set result {}
-    foreach order [Permutations [Indices [llength $childOptions]]] {
+    foreach order [Permutations [geral::network::indices [llength $childOptions]]] {
         set partial [list {}]
         foreach index $order {
             set next {}
@@ -311,14 +311,6 @@ proc geral::euler::Permuted {tree} {
         }
     }
     return $result
-}
-
-proc geral::euler::Indices {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
-    }
-    return $values
 }
 
 proc geral::euler::Permutations {items} {
@@ -634,7 +626,7 @@ proc geral::euler::grouped {edges {want {}}} {
     set each [expr {max(1, $want / max(1, [llength $choices]) + 1)}]
     foreach choice $choices {
         set super {}
-        foreach key $keys end $choice index [Indices [llength $keys]] {
+        foreach key $keys end $choice index [geral::network::indices [llength $keys]] {
             lassign $end from to
             lappend super [dict create id $index gate [lindex $key 0] a $from b $to w [lindex $key 3]]
         }
@@ -695,7 +687,7 @@ proc geral::euler::staged {edges {given {}}} {
         dict set widths [dict get $edge id] [Width $edge]
     }
     set result {}
-    foreach order [Permutations [Indices [llength $parts]]] {
+    foreach order [Permutations [geral::network::indices [llength $parts]]] {
         set partial [list {{} {}}]
         foreach index $order {
             set next {}
@@ -864,7 +856,7 @@ proc geral::euler::arrangements {trail} {
         return [list $trail]
     }
     set result {}
-    foreach order [Permutations [Indices [llength $pieces]]] {
+    foreach order [Permutations [geral::network::indices [llength $pieces]]] {
         set partial [list {}]
         foreach index $order {
             set piece [lindex $pieces $index]

@@ -164,7 +164,7 @@ proc geral::network::Edges {tree top bottom prefix counterVar} {
             set children [lindex $tree 1]
             set upper $top
             set last [expr {[llength $children] - 1}]
-            foreach child $children index [LRange $last] {
+            foreach child $children index [indices [llength $children]] {
                 if {$index == $last} {
                     set lower $bottom
                 } else {
@@ -179,9 +179,10 @@ proc geral::network::Edges {tree top bottom prefix counterVar} {
     }
 }
 
-proc geral::network::LRange {last} {
+# 0 to count - 1, for walking a list beside its positions
+proc geral::network::indices {count} {
     set values {}
-    for {set index 0} {$index <= $last} {incr index} {
+    for {set index 0} {$index < $count} {incr index} {
         lappend values $index
     }
     return $values
