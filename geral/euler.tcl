@@ -910,9 +910,11 @@ proc geral::euler::Candidate {nEntry pEntry {pins {}} {strict 0}} {
         n $nEntry p $pEntry]
 }
 
-# Best first: fewest gate nets split over more than one run of columns,
-# because each run is a pad of its own joined in met1, then the fewest
-# nets over one place, then fewest columns
+# Best first: fewest crossings (pairs of nets that meet the strips in
+# opposite orders, and nets that must pass an input's riser), then the
+# least sum of split pads and crowding, then fewest columns. A split pad is
+# a run of a gate net's columns past its first, each a pad of its own
+# joined in met1. Crowding is the most nets over one place.
 proc geral::euler::rank {entries} {
     set keyed [lmap entry $entries {
         list [dict get $entry crossings] [expr {[dict get $entry split] + [dict get $entry density]}] \
