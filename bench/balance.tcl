@@ -772,7 +772,8 @@ proc balance::main {arguments} {
     puts [format "imbalance = %.4f" [dict get [worst $ratios] ratio]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+# A test sets ::procedures_only before it sources this file
+if {![info exists ::procedures_only]} {
     if {[catch {balance::main $::argv} message]} {
         puts stderr "balance: $message"
         exit 1

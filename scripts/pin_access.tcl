@@ -452,7 +452,8 @@ proc main {} {
     return $result
 }
 
-# The tests source this file for its procedures only
-if {![info exists ::pin_access_procedures_only]} {
+# A test sets ::procedures_only before it sources this file. OpenROAD sets
+# argv0 to its own binary, so argv0 cannot tell a run from a source here.
+if {![info exists ::procedures_only]} {
     exit [main]
 }

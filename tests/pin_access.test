@@ -6,7 +6,7 @@ source [file join $root tests lib project.tcl]
 
 set script [file join $root scripts pin_access.tcl]
 set cases [file join $root tests cases]
-set pin_access_procedures_only 1
+set procedures_only 1
 source $script
 
 # Runs the script under OpenROAD with some variables set, returns {code stdout stderr}

@@ -6,6 +6,7 @@ set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $here lib ngspice.tcl]
 source [file join $here lib project.tcl]
+set procedures_only 1
 source [file join $root bench reference reference.tcl]
 
 proc read_text {path} {

@@ -254,7 +254,8 @@ proc reference::main {arguments {jobs {}}} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+# A test sets ::procedures_only before it sources this file
+if {![info exists ::procedures_only]} {
     if {[lindex $argv 0] eq "--factor"} {
         set status [catch {
             lassign $argv - kind count
