@@ -18,7 +18,8 @@ namespace eval geral::views {
 # order the schematic draws. After each round only the orders that left
 # the fewest nets unrouted go on. The narrowest routed plan is kept.
 # Attempts are counted over all orders and rounds and stop at the attempt
-# limit.
+# limit. The layout records the attempts made, the attempt of the first
+# routed plan and of the plan kept, and the limit.
 
 proc geral::views::layout {name} {
     variable attempt_limit
@@ -101,6 +102,7 @@ proc geral::views::layout {name} {
     }
     dict set best attempts $attempts
     dict set best first $first
+    dict set best limit $attempt_limit
     return $best
 }
 
@@ -246,7 +248,7 @@ proc geral::views::RiserOptions {plan net} {
 # Every shape of the plan, then the checks that stop a cell from being
 # written: a shape past the boundary, a pin with no free crossing, and
 # fewer than three interior met1 tracks left free.
-proc geral::views::Checked {name plan metal attempts} {
+proc geral::views::Checked {name plan metal attempt} {
     set li [geral::route::li_shapes $plan $metal]
     set poly [geral::route::poly_shapes $plan]
     set diffusion [geral::place::diffusion_shapes $plan]
@@ -281,7 +283,7 @@ proc geral::views::Checked {name plan metal attempts} {
     }
     set over [geral::route::over_pins $plan $li $metal]
     return [dict create plan $plan metal $metal li $li poly $poly crossings $crossings tracks $tracks \
-        over_pins $over attempts $attempts]
+        over_pins $over kept $attempt]
 }
 
 # BUILD
@@ -383,8 +385,8 @@ proc geral::views::summary {layout description} {
     return [dict create sites [dict get $plan sites] width [dict get $plan width] columns $columns \
         risers [llength [dict get $plan risers]] met1_shapes $metal free_tracks [dict get $layout tracks] \
         crossings [dict get $layout crossings] over_pins [dict get $layout over_pins] \
-        attempts [dict get $layout attempts] first [dict get $layout first] order_n [dict get $orders n] order_p [dict get $orders p] \
-        common $common]
+        attempts [dict get $layout attempts] first [dict get $layout first] kept [dict get $layout kept] \
+        limit [dict get $layout limit] order_n [dict get $orders n] order_p [dict get $orders p] common $common]
 }
 
 proc geral::views::write {name folder summary} {
