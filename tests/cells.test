@@ -341,6 +341,25 @@ foreach name [listed_cells $root] {
     } -result {}
 }
 
+# ROUTING MARGIN
+# A cell whose first routed plan came after half the attempt limit can be
+# left unroutable by a small change to the generator or the description.
+set index 0
+foreach name [listed_cells $root] {
+    incr index
+    test cells-10.$index "$name routed its first plan within half the attempt limit" -body {
+        set summary [layout_summary [file join $build layout $name.txt]]
+        foreach key {first limit} {
+            if {![dict exists $summary $key]} {
+                error "no $key in the summary"
+            }
+        }
+        set first [dict get $summary first]
+        set limit [dict get $summary limit]
+        expr {2 * $first <= $limit ? "within" : "first routed at attempt $first of $limit"}
+    } -result within
+}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
