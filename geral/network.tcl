@@ -117,30 +117,6 @@ proc geral::network::leaves {tree} {
     return $names
 }
 
-proc geral::network::expression {tree} {
-    switch -- [lindex $tree 0] {
-        leaf {return [lindex $tree 1]}
-        series {
-            set parts {}
-            foreach child [lindex $tree 1] {
-                set text [expression $child]
-                if {[lindex $child 0] eq "parallel"} {
-                    set text "($text)"
-                }
-                lappend parts $text
-            }
-            return [join $parts *]
-        }
-        parallel {
-            set parts {}
-            foreach child [lindex $tree 1] {
-                lappend parts [expression $child]
-            }
-            return [join $parts +]
-        }
-    }
-}
-
 # DUAL GRAPH
 # Each enclosed region of the planar pull-down graph becomes a node and
 # each device an edge across its own. For a series-parallel network this
@@ -188,7 +164,7 @@ proc geral::network::Edges {tree top bottom prefix counterVar} {
             set children [lindex $tree 1]
             set upper $top
             set last [expr {[llength $children] - 1}]
-            foreach child $children index [LRange $last] {
+            foreach child $children index [indices [llength $children]] {
                 if {$index == $last} {
                     set lower $bottom
                 } else {
@@ -203,9 +179,10 @@ proc geral::network::Edges {tree top bottom prefix counterVar} {
     }
 }
 
-proc geral::network::LRange {last} {
+# 0 to count - 1, for walking a list beside its positions
+proc geral::network::indices {count} {
     set values {}
-    for {set index 0} {$index <= $last} {incr index} {
+    for {set index 0} {$index < $count} {incr index} {
         lappend values $index
     }
     return $values

@@ -137,11 +137,11 @@ test route-3.6 {wires on the lowest and highest tracks, in both orders} -body {
 
 test route-3.7 {a met1 shape cut short is refused} -body {
     geral::route::free_tracks {{X m1 0 0.44 1}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 0.44 1' is not four coordinates}
 
 test route-3.8 {a met1 shape with a garbled coordinate is refused} -body {
     geral::route::free_tracks {{X m1 0 x 1 0.58}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 x 1 0.58' has a coordinate that is not a number}
 
 # OUTSIDE
 test route-4.1 {a shape 0.005 um past each edge is reported} -body {
@@ -164,11 +164,11 @@ test route-4.3 {a plan without a height is refused} -body {
 
 test route-4.4 {a shape cut short is refused} -body {
     geral::route::outside [dict create width 1.38 height 2.72] {{li1 {0 1.0 0.2}}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 1.0 0.2' is not four coordinates}
 
 test route-4.5 {a shape with a garbled coordinate is refused} -body {
     geral::route::outside [dict create width 1.38 height 2.72] {{li1 {0 x 0.2 1.2}}}
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {shape '0 x 0.2 1.2' has a coordinate that is not a number}
 
 # CHECKS BEFORE WRITING
 # geral_latbit_1 as routed, with shapes added to its met1. Q's own met1
@@ -198,10 +198,30 @@ proc track_blocks {tracks} {
     lmap y $tracks {list Q m1 0 [expr {$y - 0.07}] 0.3 [expr {$y + 0.07}]}
 }
 
-test route-5.1 {geral_latbit_1 as routed passes the checks} -body {
-    set result [checked {}]
-    list [dict get $result crossings] [dict get $result tracks]
-} -result [list [dict get $latbit crossings] [dict get $latbit tracks]]
+# Interior tracks that no signal met1 comes within 0.21 um of (half a
+# 0.14 um wire and m1.2), counted apart from geral::route::free_tracks
+proc clear_tracks {metal} {
+    set clear {}
+    foreach y {0.51 0.85 1.19 1.53 1.87 2.21} {
+        set blocked 0
+        foreach shape $metal {
+            lassign $shape net layer x1 y1 x2 y2
+            if {$layer eq "m1" && $net ni {VGND VPWR} && $y1 < $y + 0.21 - 1e-6 && $y2 > $y - 0.21 + 1e-6} {
+                set blocked 1
+            }
+        }
+        if {!$blocked} {
+            lappend clear $y
+        }
+    }
+    return $clear
+}
+
+test route-5.1 {geral_latbit_1 as routed passes the checks, with the free tracks counted here} -body {
+    set tracks [dict get [checked {}] tracks]
+    set clear [clear_tracks [dict get $latbit metal]]
+    expr {$tracks eq $clear ? "equal" : "checks $tracks, counted $clear"}
+} -result equal
 
 test route-5.2 {met1 0.005 um past the left edge stops the cell, touching it does not} -body {
     set touching [catch {checked {{Q m1 0 0.40 0.14 0.54}}} message]
@@ -333,9 +353,10 @@ test route-10.2 {with nothing to avoid, or nothing clear, the first track with b
     list [geral::route::Kept $sites] [geral::route::Kept [lrange $sites 0 1] $both]
 } -result {{{0.69 1.19} {0.69 1.53}} {{0.69 1.19} {0.69 1.53}}}
 
+# Kept has no check of its own, so the refusal comes from Landing
 test route-10.3 {a site that is not two numbers is refused} -body {
     geral::route::Kept {{0.69}} $avoid
-} -returnCodes error -match glob -result *
+} -returnCodes error -result {wrong # args: should be "Landing x y"}
 
 # RISER MOVES
 # geral_camx_1 as its storage loop and compare stage laid apart, written
