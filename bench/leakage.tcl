@@ -34,7 +34,14 @@ namespace eval leakage {
         }
     }
 }
-source [file join $leakage::root bench balance.tcl]
+# The balance bench lends its description model; its main must not run
+if {[info exists ::procedures_only]} {
+    source [file join $leakage::root bench balance.tcl]
+} else {
+    set ::procedures_only 1
+    source [file join $leakage::root bench balance.tcl]
+    unset ::procedures_only
+}
 
 # HELD STATES
 # Every legal input vector with every stored value. A three-state output
@@ -226,14 +233,14 @@ proc leakage::deck {model states paths netlist header corner vdd} {
         "* Within 1 pA the default gmin and abstol would set the figures" \
         ".option gmin=1e-15 abstol=1e-15"]
     set measures {}
-    foreach state $states sequence $sequences number [balance::indices [llength $states]] {
+    foreach state $states sequence $sequences number [geral::network::indices [llength $states]] {
         incr number
         set sources [dict get $state sources]
         set steps [concat [lrepeat [expr {$longest - [llength $sequence]}] [lindex $sequence 0]] $sequence]
         lappend lines "" "* [dict get $state text]"
 
         set source [dict create]
-        foreach input $inputs position [balance::indices [llength $inputs]] {
+        foreach input $inputs position [geral::network::indices [llength $inputs]] {
             set levels [lmap entry $steps {lindex $entry $position}]
             foreach pin $input inverted {0 1} {
                 if {$pin eq {}} {
@@ -267,7 +274,7 @@ proc leakage::deck {model states paths netlist header corner vdd} {
         }
 
         set points [probes $model $kit $number $source]
-        foreach probe $points index [balance::indices [llength $points]] {
+        foreach probe $points index [geral::network::indices [llength $points]] {
             lappend measures ".meas tran level_${number}_$index find v([lindex $probe 2]) at=[balance::number $to]"
         }
     }
@@ -280,7 +287,7 @@ proc leakage::waveform {levels vdd inverted} {
     variable ramp
     set levels [lmap level $levels {expr {$inverted ? 1 - $level : $level}}]
     set points [list 0 [balance::number [expr {[lindex $levels 0] * $vdd}]]]
-    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] index [balance::indices [llength $levels]] {
+    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] index [geral::network::indices [llength $levels]] {
         if {$level == $previous} {
             continue
         }
@@ -324,7 +331,7 @@ proc leakage::probes {model kit number source} {
 proc leakage::check_levels {model states figures vdd} {
     variable margin
     set kit [kit_cells [dict get $model name]]
-    foreach state $states number [balance::indices [llength $states]] {
+    foreach state $states number [geral::network::indices [llength $states]] {
         incr number
         set source [dict create]
         foreach input [dict get $model inputs] {
@@ -335,7 +342,7 @@ proc leakage::check_levels {model states figures vdd} {
             }
         }
         set points [probes $model $kit $number $source]
-        foreach probe $points index [balance::indices [llength $points]] {
+        foreach probe $points index [geral::network::indices [llength $points]] {
             lassign $probe copy net
             if {$copy ne "cell" && ![dict exists $state sources $net]} {
                 set net [kit_level [dict get $model name] $net]
@@ -353,7 +360,7 @@ proc leakage::check_levels {model states figures vdd} {
 # CURRENTS
 proc leakage::currents {states figures} {
     set records {}
-    foreach state $states number [balance::indices [llength $states]] {
+    foreach state $states number [geral::network::indices [llength $states]] {
         incr number
         set record [dict create text [dict get $state text]]
         foreach copy {geral kit} {
@@ -430,7 +437,8 @@ proc leakage::main {arguments} {
     puts [format "ratio = %.6g" [expr {[dict get $worst geral] / [dict get $kitWorst kit]}]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+# A test sets ::procedures_only before it sources this file
+if {![info exists ::procedures_only]} {
     if {[catch {leakage::main $::argv} message]} {
         puts stderr "leakage: $message"
         exit 1

@@ -6,6 +6,7 @@ set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $here lib ngspice.tcl]
 source [file join $here lib project.tcl]
+set procedures_only 1
 source [file join $root bench leakage.tcl]
 
 set bench [file join $root bench leakage.tcl]
@@ -316,7 +317,7 @@ proc levels {probed offset} {
     set figures [dict create]
     set source {D - WE - WEB -}
     set points [leakage::probes $model [leakage::kit_cells geral_latbit_1] 1 $source]
-    foreach probe $points index [balance::indices [llength $points]] {
+    foreach probe $points index [geral::network::indices [llength $points]] {
         lassign $probe copy net
         set value [expr {[dict get $state values $net] * $vdd}]
         if {[list $copy $net] eq $probed} {
