@@ -13,10 +13,13 @@ geral::cell geral_rdrv_4 {
     # The NOR keeps REB next to its output. Its inner node then stays
     # charged from VPWR while the driver is off, which speeds the slower
     # enable edge (Z falling).
-    stage an static {pulldown A size min wn 0.56}
-    stage up static {pulldown an*RE size min wn 0.56}
-    stage down static {pulldown REB+an size min wn 0.56 order written}
+    # Every pfet holds the full supply in some held state, so every one is
+    # at L = 0.18 um. At 0.15 um the cell drew about 1.1 nA with A and RE
+    # high, most of it through the output pfets.
+    stage an static {pulldown A size min wn 0.56 lp 0.18}
+    stage up static {pulldown an*RE size min wn 0.56 lp 0.18}
+    stage down static {pulldown REB+an size min wn 0.56 lp 0.18 order written}
 
     # OUTPUT PAIR
-    stage Z pair {pullup up pulldown down}
+    stage Z pair {pullup up pulldown down lp 0.18}
 }

@@ -96,7 +96,7 @@ C {devices/iopin.sym} 40 -140 0 1 {name=p4 lab=VGND sim_pinnumber=4}
 C {devices/iopin.sym} 40 -80 0 1 {name=p5 lab=VNB sim_pinnumber=5}
 C {devices/opin.sym} 2400 -380 0 0 {name=p8 lab=Z sim_pinnumber=8}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=MP1
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -112,7 +112,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -480 0 0 {name=MP2
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -120,7 +120,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 740 -480 0 0 {name=MP3
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -144,7 +144,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -540 0 0 {name=MP4
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -152,7 +152,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -440 0 0 {name=MP5
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -176,7 +176,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -480 0 0 {name=MP6
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -184,7 +184,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -480 0 0 {name=MP7
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -192,7 +192,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2060 -480 0 0 {name=MP8
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -200,7 +200,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=MP9
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
