@@ -176,7 +176,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -480 0 0 {name=MP6
-L=0.18
+L=0.20
 W=0.86
 nf=1
 mult=1
@@ -184,7 +184,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -480 0 0 {name=MP7
-L=0.18
+L=0.20
 W=0.86
 nf=1
 mult=1
@@ -192,7 +192,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2060 -480 0 0 {name=MP8
-L=0.18
+L=0.20
 W=0.86
 nf=1
 mult=1
@@ -200,7 +200,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -480 0 0 {name=MP9
-L=0.18
+L=0.20
 W=0.86
 nf=1
 mult=1
