@@ -16,6 +16,10 @@ geral::cell geral_latrd_1 {
     stage m tristate {data q enable WEB enable_bar WE size min lp 0.18}
 
     # READ PORT
-    # Its pfets are stacked under REB, so they keep L = 0.15 um
-    stage Z tristate {data q enable RE enable_bar REB stacks separate}
+    # Both pfets hold the full supply in some state, q while the port
+    # drives Z low and REB while the port is off and another driver holds
+    # Z low, so both are at L = 0.18 um. That slows the rise of Z, and the
+    # nfets are one stack of 0.5 um in place of two of 0.42 um to slow the
+    # fall to match.
+    stage Z tristate {data q enable RE enable_bar REB lp 0.18 wn 0.5 stacks separate}
 }

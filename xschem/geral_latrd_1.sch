@@ -13,7 +13,6 @@ N 40 -140 220 -140 {lab=VGND}
 N 220 -140 520 -140 {lab=VGND}
 N 520 -140 780 -140 {lab=VGND}
 N 780 -140 1120 -140 {lab=VGND}
-N 1120 -140 1420 -140 {lab=VGND}
 N 220 -620 220 -570 {lab=VPWR}
 N 220 -510 220 -490 {lab=p1}
 N 220 -490 220 -470 {lab=p1}
@@ -79,14 +78,8 @@ N 1420 -620 1420 -570 {lab=VPWR}
 N 1420 -510 1420 -490 {lab=u2}
 N 1420 -490 1420 -470 {lab=u2}
 N 1420 -410 1420 -380 {lab=Z}
-N 1420 -380 1420 -350 {lab=Z}
-N 1420 -290 1420 -270 {lab=y2}
-N 1420 -270 1420 -250 {lab=y2}
-N 1420 -190 1420 -140 {lab=VGND}
 N 1420 -540 1540 -540 {lab=VPB}
 N 1420 -440 1540 -440 {lab=VPB}
-N 1420 -320 1540 -320 {lab=VNB}
-N 1420 -220 1540 -220 {lab=VNB}
 N 1420 -380 1500 -380 {lab=Z}
 N 1700 -200 1720 -200 {lab=VNB}
 C {devices/iopin.sym} 40 -680 0 1 {name=p8 lab=VPB sim_pinnumber=8}
@@ -180,7 +173,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -540 0 0 {name=MP6
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -188,7 +181,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -440 0 0 {name=MP7
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -197,7 +190,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -320 0 0 {name=MN7
 L=0.18
-W=0.42
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -205,14 +198,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -220 0 0 {name=MN6
 L=0.18
-W=0.42
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -540 0 0 {name=MP8
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -220,27 +213,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -440 0 0 {name=MP9
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
 model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -320 0 0 {name=MN9
-L=0.18
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -220 0 0 {name=MN8
-L=0.18
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 -440 0 0 {name=l1 lab=WEB}
@@ -253,8 +230,6 @@ C {devices/lab_pin.sym} 1080 -440 0 0 {name=l7 lab=REB}
 C {devices/lab_pin.sym} 1080 -320 0 0 {name=l8 lab=RE}
 C {devices/lab_pin.sym} 1380 -540 0 0 {name=l9 lab=q}
 C {devices/lab_pin.sym} 1380 -440 0 0 {name=l10 lab=REB}
-C {devices/lab_pin.sym} 1380 -320 0 0 {name=l11 lab=RE}
-C {devices/lab_pin.sym} 1380 -220 0 0 {name=l12 lab=q}
 C {devices/lab_pin.sym} 220 -490 0 1 {name=l13 lab=p1}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l14 lab=n1}
 C {devices/lab_pin.sym} 520 -490 0 1 {name=l15 lab=p2}
@@ -262,7 +237,6 @@ C {devices/lab_pin.sym} 520 -270 0 1 {name=l16 lab=n2}
 C {devices/lab_pin.sym} 1120 -490 0 1 {name=l17 lab=u1}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l18 lab=y1}
 C {devices/lab_pin.sym} 1420 -490 0 1 {name=l19 lab=u2}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l20 lab=y2}
 C {devices/lab_wire.sym} 380 -380 0 0 {name=l21 lab=m}
 C {devices/lab_wire.sym} 880 -380 0 0 {name=l22 lab=q}
 C {devices/lab_pin.sym} 340 -540 0 1 {name=l23 lab=VPB}
@@ -281,8 +255,6 @@ C {devices/lab_pin.sym} 1240 -320 0 1 {name=l35 lab=VNB}
 C {devices/lab_pin.sym} 1240 -220 0 1 {name=l36 lab=VNB}
 C {devices/lab_pin.sym} 1540 -540 0 1 {name=l37 lab=VPB}
 C {devices/lab_pin.sym} 1540 -440 0 1 {name=l38 lab=VPB}
-C {devices/lab_pin.sym} 1540 -320 0 1 {name=l39 lab=VNB}
-C {devices/lab_pin.sym} 1540 -220 0 1 {name=l40 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MN10
 L=0.18
 W=0.42
