@@ -13,10 +13,12 @@ geral::cell geral_camx_1 {
     stage m tristate {data q enable WEB enable_bar WE size min lp 0.18}
 
     # COMPARE
-    # Plain W/N stacks rise more slowly than they fall. The measured stack
-    # factors ask for n 0.785 um and p 2.39 um, which would draw as two n and
-    # three p fingers. The nfets take one finger at the strip limit instead
-    # and the pfets keep W/N, which balances the compare in fewer columns.
+    # Every pfet holds the full supply in some held state of Q and SL, so
+    # all are at L = 0.18 um. Plain W/N stacks already rise more slowly than
+    # they fall, and the longer pfets slow the rise further. Pfets widened
+    # to the measured stack factor (three fingers of 0.80 um) would take 23
+    # sites, so the pfets keep W/N in two fingers and the nfets are narrowed
+    # to one finger of 0.5 um, which slows the fall to match.
     # The series order is the schematic's.
-    stage MATCH static {pulldown q*SLB+m*SL wn 0.65 order written}
+    stage MATCH static {pulldown q*SLB+m*SL wn 0.5 lp 0.18 order written}
 }

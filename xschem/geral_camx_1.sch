@@ -195,7 +195,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -540 0 0 {name=MP6
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -203,7 +203,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -540 0 0 {name=MP7
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -211,7 +211,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -540 0 0 {name=MP8
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -219,7 +219,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -540 0 0 {name=MP9
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -227,7 +227,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -440 0 0 {name=MP10
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -235,7 +235,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -440 0 0 {name=MP11
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -243,7 +243,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -440 0 0 {name=MP12
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -251,7 +251,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -440 0 0 {name=MP13
-L=0.15
+L=0.18
 W=0.86
 nf=1
 mult=1
@@ -260,7 +260,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -320 0 0 {name=MN6
 L=0.18
-W=0.65
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -268,7 +268,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -220 0 0 {name=MN7
 L=0.18
-W=0.65
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -276,7 +276,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -320 0 0 {name=MN8
 L=0.18
-W=0.65
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -284,7 +284,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -220 0 0 {name=MN9
 L=0.18
-W=0.65
+W=0.5
 nf=1
 mult=1
 model=nfet_01v8
