@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before any design work (findings R1 to R8), and a
 second review of the plan added five cases (S1 to S5). Probes of the first
 landed cells then found that they could not be used in a block (P1 to P4),
-and a review of the changed plan added R9 to R12. This table follows each
+and a review of the changed plan added R9 to R12. A third review found
+that the leakage fix had reached only the storage loops (R13 to R20, of
+which the cells answer R13, R15, R16 and R18 so far). This table follows each
 finding to the design change that answers it and to the test or run that
 covers it. Where nothing covers a finding yet, the open item is named
 as it stands in ``signoff/pending``.
@@ -55,8 +57,9 @@ First review
        benches run on the four central cells at every corner. All four
        meet 1.2 at tt and 1.5 at ss and ff, and none meets the 1.1
        stretch. The p stacks are the slow ones, so latbit_1 and latrd_1
-       widen the nfet of the stage after m, rdrv_4 keeps REB next to its
-       NOR's output, and camx_1's AOI22 has one 0.65 um nfet finger.
+       widen the nfet of the stage after m, and rdrv_4 keeps REB next to
+       its NOR's output. The longer pfets of R13 made the pull-ups slower
+       still, and the pull-downs were weakened to match (R15).
    * - R4
      - geral_latbit_1 is in no block, so the routed check fails.
      - high
@@ -249,12 +252,65 @@ Routability and leakage
      - latbit_1's Q inverter pfet (L 0.15 um) is off with the full supply
        across it and leaks about 280 pA alone.
      - Every pfet of the storage loop and of latbit_1's Q inverter is at
-       L = 0.18 um. latrd_1's read port keeps L = 0.15 um, because its pfets
-       are stacked under REB, which is high in every held state.
-     - ``bench/leakage``, three sign-off benches at tt with goals of at
-       most 2.0 times the kit: latbit_1 1.11 of dlxtp_1, latrd_1 0.71 of
-       dlxtp_1 with ebufn_1. ``tests/leakage.test`` checks one state
-       against a hand sum of off-device currents.
+       L = 0.18 um. The third review (R13, R15) carried this to the read
+       port, the read driver and the compare.
+     - The leakage bench ``leakage_geral_latbit_1`` (see R13): 7.61 pA
+       against 6.87 pA for dlxtp_1 at tt.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - Fix
+     - Covered by
+   * - R13
+     - The read, compare and driver stages leak tens to hundreds of times
+       the kit, and no bench measured camx_1 or rdrv_4.
+     - ``bench/leakage.tcl`` is one sign-off bench a cell. It takes every
+       legal input vector and stored value from the description, holds each
+       three-state output that is off at either rail, and measures the
+       cell and the kit cells that it replaces in the same states, in one
+       ngspice run a corner. Every pfet that holds the full supply in some
+       held state is now at L = 0.18 um or longer.
+     - The rows ``*_leakage_vs_kit`` (at most 2.0 at tt and ff) in the
+       whole sign-off run. latbit_1, latrd_1 and rdrv_4 meet them; camx_1
+       is at 2.12 at tt (``geral:spec:geral_camx_1_leakage_vs_kit``).
+       ``tests/leakage.test`` compares one state of latbit_1 with a hand sum
+       of single-device off currents, and failed when the bench's currents
+       were doubled.
+   * - R15
+     - Longer pfets in latrd_1's read port and camx_1's compare break the
+       balance rows, and the widths that restore it break the area goals.
+     - The pull-down is weakened instead of the pull-up widened, so both
+       cells keep their sites. latrd_1's read port has one nfet stack of
+       0.5 um in place of two of 0.42 um, and camx_1's AOI22 nfets are one
+       0.5 um finger in place of 0.65 um. rdrv_4's output pull-up is at
+       L = 0.20 um and its pre-driver pfets at 0.18 um. A pfet longer than
+       0.18 um in camx_1 takes a 20th site.
+     - The locked balance and area rows in the sign-off run. The README's
+       Benches section gives the imbalances.
+   * - R16
+     - No pfet_01v8 length that the generator draws meets twice the kit at
+       ss_100C_1v60.
+     - The leakage rows bound tt and ff only. At ss the figures are printed
+       beside the kit's.
+     - The stretch rows ``*_leakage`` and ``*_leakage_kit`` at every corner.
+       At ss the cells draw 12.9 to 22.6 times the kit.
+   * - R18
+     - latrd_1 storing 0 with its read port off draws 445 pA at tt when
+       another driver holds Z low, a state that no bench measured.
+     - The leakage bench holds every three-state output that is off at
+       each rail, and counts the current that the source on a high output
+       delivers with the supplies. latrd_1's read-port pfets are at
+       L = 0.18 um.
+     - ``leakage_geral_latrd_1`` and leakage-2.3, which checks that
+       latrd_1's six port-off states are each measured with Z low and with
+       Z high. latrd_1 now draws 11.4 pA in its worst state at tt.
 
 Column counts before layout
 ---------------------------
