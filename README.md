@@ -13,9 +13,9 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 | geral_rdrv_4 | read-bitline driver of drive 4, Z = !A while RE is high | A, RE, REB, Z | 19 | 23.77 | ebufn_4 (16.27) |
 | geral_camx_1 | storage bit with an XNOR compare in AOI22 form, MATCH = !(Q & SLB \| !Q & SL) | D, WE, WEB, SL, SLB, MATCH | 19 | 23.77 | dlxtp_1 plus xnor2_1 (23.77) |
 
-Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.46 times the area of ebufn_4, and that miss is in `signoff/pending`.
+Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.46 times the area of ebufn_4, and that miss is in `signoff/pending`. `tests/cells.test` holds each cell to the sites of this table (`site_budgets` at the head of the file).
 
-Both bits hold their state with pfet_01v8 at L = 0.18 um, so that they leak about as little as the kit's hvt cells. In the same run, at tt, the worst held state of geral_latbit_1 drew 7.6 pA against 6.9 pA for dlxtp_1, and geral_latrd_1 drew 5.9 pA against 8.4 pA for dlxtp_1 driving an ebufn_1 that is off (`bench/leakage`). While its read port drives Z low, latrd_1 draws about 205 pA, because the read port's pfets keep L = 0.15 um.
+The kit's cells use pfet_01v8_hvt, and ours use pfet_01v8, which at L = 0.15 um leaks about a hundred times more. Every pfet of ours that holds the full supply in some held state is therefore at L = 0.18 um or longer (see Leakage).
 
 The loop's minimum three-states have pfet stacks that are weaker than W/N predicts (see Benches), so m rises more slowly than it falls. The stage after m therefore has a wider nfet, which makes up the slow edge: Q of geral_latbit_1 has a 0.65 um nfet, and q of geral_latrd_1 two fingers of 0.42 um.
 
@@ -31,7 +31,7 @@ Run every test, which also builds the library, extracts it and runs the whole si
 
     make check
 
-`make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, a summary of each layout (sites, free crossings of each pin, free met1 tracks, other nets' met1 over a pin) to `build/layout`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it. `make pin-access` counts OpenROAD's access points for every pin in the four orientations into `build/pin_access.txt`, and fails on any pin of ours with fewer than two.
+`make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, a summary of each layout (sites, free crossings of each pin, free met1 tracks, other nets' met1 over a pin, the plans tried, the attempt of the first routed plan and of the plan kept, and the attempt limit) to `build/layout`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it. `make pin-access` counts OpenROAD's access points for every pin in the four orientations into `build/pin_access.txt`, and fails on any pin of ours with fewer than two.
 
 A test case that fails because the product falls short is kept and named in `tests/misses` with its reason. `tests/run` reports such a case and does not count it, and it counts a listed case that passes as a failure, so that the list is taken down when the fault is mended. Each listed miss also has a row in `signoff/pending`.
 
@@ -77,13 +77,41 @@ The cells follow the kit's hd row: 2.72 um high, a whole number of 0.46 um sites
 
 Every strip order comes from one Euler search (`euler::search`). It walks each static stage over the permutations of its series and parallel groups, lays the pieces of each trail in every order and turn, also walks trails that keep every finger of one device side by side, pairs the trails of the two strips, and pairs a common path where one strip's order suits the other. It also lays both strips stage by stage alike, every stage by itself, in every order and turn of the stages, and for each stage it pairs the n and p trails that align into the fewest columns with the fewest split pads. Among plans of one width, the series order written in the description is routed first, because the schematic is drawn in that order. The pairs it keeps are taken in turn from four rankings (fewest nets crossing between the strips, narrowest, fewest split pads, and least crowding), and they are routed narrowest first. The check procedure (`euler::check`) answers whether a given gate order walks both strips without a break; the layout summary records its answer for a cell whose strips share one order, and it accepts the lecture's B, A, C, E, D for F = not(AB + C(D+E)) (`tests/cases/geral_lecture_1.tcl`).
 
-The router works in rounds over all kept orders. An order that fails gives every net that failed a claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. A riser that stands across a failed net's strap track is offered a move to the nearest slot on either side where neither strip holds another net's contact. Once a net reaches one of its terminals, it may go on from that terminal's other access points, so a riser serves as a via between the n and p rows. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
+The router works in rounds over all kept orders. An order that fails gives every net that failed a claim on the strap track in the next round, then a riser beside one of its pads or contacts, until it routes or has nothing left to add. A riser that stands across a failed net's strap track is offered a move to the nearest slot on either side where neither strip holds another net's contact. Once a net reaches one of its terminals, it may go on from that terminal's other access points, so a riser serves as a via between the n and p rows. After each round only the 24 orders that left the fewest nets unrouted go on. The narrowest plan that routes is kept. The search stops after 240 plans and then names the nets that failed most. A cell whose first routed plan comes after attempt 120, half the limit, fails `tests/cells.test`, because a small change to the generator could then leave it unroutable. The generator refuses to write a cell with a shape outside the boundary, a pin without a free crossing, or fewer than three free interior met1 tracks.
+
+| Cell | First routed plan | Plan kept | Plans tried |
+|---|---|---|---|
+| geral_latbit_1 | 124 | 124 | 147 |
+| geral_latrd_1 | 85 | 85 | 164 |
+| geral_rdrv_4 | 237 | 237 | 240 |
+| geral_camx_1 | 158 | 158 | 181 |
+
+latbit_1, rdrv_4 and camx_1 route past half the limit and are listed misses. The first round alone takes one attempt for each strip order (72 for latbit_1, 78 for rdrv_4 and 84 for camx_1).
+
+### Pin access
+
+The table gives OpenROAD's access points for each pin (`make pin-access`) and, in parentheses, the free crossings of the layout summary. Each cell was placed between dlxtp_1 and ebufn_1 in the four orientations, and every pin had the same count in all four. OpenROAD stops counting at the first cost level that gives three points, so counts of three or more are not complete. The kit cells were placed in the same slot by a scratch driver that loads `scripts/pin_access.tcl`. The generator counts free crossings for our cells only.
+
+| Cell | Access points (free crossings) |
+|---|---|
+| geral_latbit_1 | D 6 (3), WE 7 (1), WEB 5 (2), Q 6 (6) |
+| geral_latrd_1 | D 6 (2), WE 3 (2), WEB 4 (1), RE 8 (2), REB 3 (1), Z 10 (4) |
+| geral_rdrv_4 | A 7 (2), RE 7 (2), REB 5 (1), Z 17 (6) |
+| geral_camx_1 | D 8 (2), WE 5 (1), WEB 4 (4), SL 4 (1), SLB 8 (2), MATCH 11 (5) |
+| sky130_fd_sc_hd__dlxtp_1 | D 9, GATE 9, Q 3 |
+| sky130_fd_sc_hd__ebufn_1 | A 8, TE_B 8, Z 12 |
+| sky130_fd_sc_hd__ebufn_4 | A 10, TE_B 4, Z 9 |
+| sky130_fd_sc_hd__xnor2_1 | A 3, B 3, Y 3 |
 
 ## Read driver and compare bit
 
 geral_rdrv_4 is a NAND and NOR pre-driver with a plain output pair. Inverted A goes to a NAND with RE, which pulls the output pfet's gate low, and to a NOR with REB, which pulls the output nfet's gate high, so the pair is off while RE is low. The Euler search gives this form 12 gate columns, and the folded three-state of drive 4 (`tests/cases/geral_rdrv_4_folded.tcl`) 22, because every device of its stack of two is 8 times the reference (6 n and 8 p fingers an input), and `tests/euler.test` holds the two counts. The pre-driver form builds in 19 sites, and the folded three-state built in 25 before it was replaced. The pre-driver is of minimum devices, and its nfets are widened from 0.42 to 0.56 um to match the output's nfet fingers, because the generator draws no width step inside a strip. The NOR keeps REB next to its output (`order written`), so its inner node stays charged while the driver is off and the enable's falling edge is not the slow one.
 
-geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, which would be drawn as two nfet fingers of 0.42 um and three pfet fingers of 0.80 um. The nfets are instead one finger at the strip limit of 0.65 um, and the pfets keep W/N in two fingers of 0.86 um, which balances the compare (see Benches) in fewer columns. The cell routes in 19 sites, exactly the area of dlxtp_1 plus xnor2_1.
+Every pfet of geral_rdrv_4 holds the full supply in some held state. The pre-driver's pfets are at L = 0.18 um and the output pull-up's at 0.20 um. With the pull-up at 0.18 um the cell drew 22.8 pA in its worst held state at tt, three times ebufn_4, and at 0.20 um it draws 10.6 pA. The longer pull-up also slows the rise of Z, which was the fast edge of the enable arc, so the imbalance at tt fell from 1.159 to 1.066. A to Z rises in 352.9 ps against 332.4 ps at 0.18 um.
+
+geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, which would be drawn as two nfet fingers of 0.42 um and three pfet fingers of 0.80 um and take 23 sites. Every AOI22 pfet also holds the full supply in some held state, so the pfets are at L = 0.18 um, which slows the rise further. The pfets keep W/N in two fingers of 0.86 um, and the nfets are one finger of 0.5 um, which slows the fall to match. The cell routes in 19 sites, exactly the area of dlxtp_1 plus xnor2_1. A pfet at L = 0.19 um or longer anywhere in the cell takes a 20th site, which is why the compare is not longer.
+
+geral_latrd_1's read port has the same trade. Its q pfet holds the full supply while the port drives Z low, and its REB pfet while the port is off and another driver holds Z low, so both are at L = 0.18 um. The nfets are one stack of 0.5 um in place of two of 0.42 um, which keeps 17 sites. A folded pull-up of 2.58 um at L = 0.18 um would keep the earlier read speed in 20 sites, the whole of the locked area goal. With the kept sizing, RE to Z takes 145.0 ps (rise) and 143.6 ps (fall) at tt, against 120.3 and 104.0 ps with the port's pfets at L = 0.15 um.
 
 ## Benches
 
@@ -100,16 +128,31 @@ The reference bench (`bench/reference/reference.sh`) measures the reference inve
 
 The n stacks are close to the lecture's W/N, and the p stacks are much slower than it predicts.
 
-The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of the CI of commit 349e509, the imbalances were as follows.
+The balance bench (`bench/balance.tcl`) is a sign-off command bench, `balance_NAME` for each cell. It finds every arc from the cell's description by evaluating its stages in 0, 1 and X logic, reaches each side state that toggles the output from power-up, and drives the arc with a 0.1 ns ramp (20 to 80%) into 9 fF per unit of drive. It takes the slowest side state of each edge, prints each arc's delays and ratio as text and `imbalance = X`, the worst ratio over all arcs. A three-state's disable arc has no rise or fall and is left out. In the sign-off run of commit 98c8e08, the imbalances were as follows.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | Worst arc at tt |
 |---|---|---|---|---|
 | geral_latbit_1 | 1.113 | 1.044 | 1.209 | D to Q, fall over rise |
-| geral_latrd_1 | 1.156 | 1.155 | 1.348 | RE to Z enable, rise over fall |
-| geral_rdrv_4 | 1.161 | 1.099 | 1.209 | RE to Z enable, fall over rise |
-| geral_camx_1 | 1.154 | 1.131 | 1.288 | WE to MATCH, rise over fall |
+| geral_latrd_1 | 1.065 | 1.240 | 1.148 | WE to Z, fall over rise |
+| geral_rdrv_4 | 1.066 | 1.040 | 1.105 | A to Z, rise over fall |
+| geral_camx_1 | 1.094 | 1.230 | 1.204 | WE to MATCH, rise over fall |
 
-The limits are 1.2 at tt and 1.5 at ss and ff, which all four cells meet. None meets the stretch of 1.1 at tt.
+The limits are 1.2 at tt and 1.5 at ss and ff, which all four cells meet. latrd_1, rdrv_4 and camx_1 meet the stretch of 1.1 at tt. `tests/balance.test` times geral_latbit_1's D to Q arc in a deck of its own, with the ramp, load and thresholds written in the test, and holds the bench's figures to it within 1 ps.
+
+The leakage bench (`bench/leakage.tcl`) is a sign-off command bench, `leakage_NAME` for each cell. Its configuration entry names the kit cells that the cell replaces beside the cell, so that signoff extracts them into the same netlist. The bench takes from the description every legal input vector with every stored value, and holds each three-state output that a state leaves off at either rail with a source, as another driver on the bitline would. The kit cells get the same input sources, stored values and output sources. Each state is reached from power-up by the shortest input sequence, and the current is averaged from 50 to 100 ms, once every node has settled. The current of a copy is what its VPWR and VPB source delivers, plus what the output's source delivers while it holds the output high. Every net of both copies is read at the end of the window and must lie within 10% of vdd of its logic level, or the run fails. The bench prints every state, `worst`, `kit_worst` and `ratio`, their quotient. `tests/leakage.test` compares one state of geral_latbit_1 with a hand sum of single-device off currents within 30%.
+
+## Leakage
+
+The goal is a worst held state at most twice the kit's at tt and ff. At ss no pfet_01v8 that the generator draws comes near the kit's hvt devices (design review finding R16), so ss is printed beside the kit and not bounded. The figures are in pA, from the sign-off run of commit 98c8e08. Each entry is ours over the kit's, with the ratio in parentheses, and the kit's worst state may be another state than ours.
+
+| Cell | Kit cells | tt | ff | ss | Worst state at tt |
+|---|---|---|---|---|---|
+| geral_latbit_1 | dlxtp_1 | 7.61 / 6.87 (1.11) | 2.86 / 17.30 (0.17) | 187.7 / 13.8 (13.6) | D 1, WE 0, m 1 |
+| geral_latrd_1 | dlxtp_1 and ebufn_1 | 11.41 / 9.84 (1.16) | 4.29 / 25.91 (0.17) | 307.7 / 22.4 (13.7) | D 1, WE 0, RE 0, m 1, Z held low |
+| geral_rdrv_4 | ebufn_4 | 10.59 / 7.63 (1.39) | 5.53 / 24.23 (0.23) | 288.4 / 22.3 (12.9) | A 0, RE 1 |
+| geral_camx_1 | dlxtp_1 and xnor2_1 | 21.13 / 9.97 (2.12) | 7.33 / 26.99 (0.27) | 530.3 / 23.5 (22.6) | D 0, WE 0, SL 0, m 0 |
+
+geral_camx_1 misses the goal at tt by 6%, and that row is in `signoff/pending`. In its worst state, the compare's q and SLB pfets, the feedback three-state's q pfet and the write three-state's WEB pfet hold the full supply. With the read and compare pfets at L = 0.15 um, the worst states at tt were 444.6 pA for latrd_1 (read port off, Z held low), 1,322 pA for rdrv_4 (A 1, RE 0, Z held low) and 887.6 pA for camx_1.
 
 ## Planned cells
 
