@@ -522,16 +522,19 @@ proc balance::deck {model measurements paths ports header netlist corner vdd} {
     return [list [join $lines \n] $start $stop]
 }
 
-proc balance::waveform {levels vdd inverted} {
+proc balance::waveform {levels vdd inverted {length {}}} {
     variable phase
     variable ramp
+    if {$length eq {}} {
+        set length $phase
+    }
     set levels [lmap level $levels {expr {$inverted ? 1 - $level : $level}}]
     set points [list 0 [number [expr {[lindex $levels 0] * $vdd}]]]
     foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] index [geral::network::indices [llength $levels]] {
         if {$level == $previous} {
             continue
         }
-        set time [expr {($index + 1) * $phase}]
+        set time [expr {($index + 1) * $length}]
         lappend points [number $time] [number [expr {$previous * $vdd}]] \
             [number [expr {$time + $ramp}]] [number [expr {$level * $vdd}]]
     }
@@ -721,16 +724,9 @@ proc balance::setting {name} {
     return $::env($name)
 }
 
-proc balance::main {arguments} {
-    variable root
-    variable load
-    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: tclsh bench/balance.tcl CELL ?DESCRIPTION?"
-    }
-    lassign $arguments cell path
-    if {$path eq {}} {
-        set path [file join $root cells $cell.tcl]
-    }
+# What signoff gives a command bench: header, netlist, run folder, corner,
+# vdd and temperature
+proc balance::run_settings {} {
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
     set folder [setting SIGNOFF_DIR]
@@ -748,6 +744,20 @@ proc balance::main {arguments} {
     if {![file isdirectory $folder]} {
         error "no run folder $folder"
     }
+    return [list $header $netlist $folder $corner $vdd $temp]
+}
+
+proc balance::main {arguments} {
+    variable root
+    variable load
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        error "usage: tclsh bench/balance.tcl CELL ?DESCRIPTION?"
+    }
+    lassign $arguments cell path
+    if {$path eq {}} {
+        set path [file join $root cells $cell.tcl]
+    }
+    lassign [run_settings] header netlist folder corner vdd temp
 
     set model [load_description $cell $path]
     set measurements [measurements $model]

@@ -1,7 +1,6 @@
 namespace eval leakage {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable phase 10e-9                    ;# each input vector of a state's preparation
-    variable ramp 100e-12
     variable from 50e-3                     ;# averaging window, long after every node settles
     variable to 100e-3
     variable step 1e-3                      ;# largest time step in the window
@@ -246,7 +245,7 @@ proc leakage::deck {model states paths netlist header corner vdd} {
                 if {$pin eq {}} {
                     continue
                 }
-                lappend lines "vs${number}_$pin s${number}_$pin 0 pwl([waveform $levels $vdd $inverted])"
+                lappend lines "vs${number}_$pin s${number}_$pin 0 pwl([balance::waveform $levels $vdd $inverted $phase])"
                 dict set source $pin s${number}_$pin
             }
         }
@@ -280,22 +279,6 @@ proc leakage::deck {model states paths netlist header corner vdd} {
     }
     lappend lines "" ".tran [balance::number $phase] [balance::number $to] 0 [balance::number $step]" {*}$measures ".end"
     return [join $lines \n]
-}
-
-proc leakage::waveform {levels vdd inverted} {
-    variable phase
-    variable ramp
-    set levels [lmap level $levels {expr {$inverted ? 1 - $level : $level}}]
-    set points [list 0 [balance::number [expr {[lindex $levels 0] * $vdd}]]]
-    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] index [geral::network::indices [llength $levels]] {
-        if {$level == $previous} {
-            continue
-        }
-        set time [expr {($index + 1) * $phase}]
-        lappend points [balance::number $time] [balance::number [expr {$previous * $vdd}]] \
-            [balance::number [expr {$time + $ramp}]] [balance::number [expr {$level * $vdd}]]
-    }
-    return [join $points]
 }
 
 # LEVELS
@@ -398,23 +381,7 @@ proc leakage::main {arguments} {
     if {$path eq {}} {
         set path [file join $root cells $cell.tcl]
     }
-    set header [balance::setting SIGNOFF_HEADER]
-    set netlist [balance::setting SIGNOFF_NETLIST]
-    set folder [balance::setting SIGNOFF_DIR]
-    set corner [balance::setting SIGNOFF_CORNER]
-    set vdd [balance::setting SIGNOFF_VDD]
-    set temp [balance::setting SIGNOFF_TEMP]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "SIGNOFF_VDD '$vdd' is not a supply"
-    }
-    foreach file [list $header $netlist] {
-        if {![file exists $file]} {
-            error "no file $file"
-        }
-    }
-    if {![file isdirectory $folder]} {
-        error "no run folder $folder"
-    }
+    lassign [balance::run_settings] header netlist folder corner vdd temp
 
     set model [balance::load_description $cell $path]
     set states [states $model]
