@@ -181,12 +181,12 @@ Routability and leakage
        with a pin that has no free crossing or with fewer than three free
        interior tracks.
      - ``make pin-access`` (``scripts/pin_access.tcl``, run by
-       ``make check``): every pin of both cells has 3 to 7 access points in
-       all four orientations. Other nets' met1 is kept off pin pads, tabs,
-       bars and input risers. It still crosses latrd_1's Z riser on the 0.85
-       and 2.21 tracks (``plan:rule:met1_clear_of_pins``, listed miss
-       cells-9.2), because with every pin shape kept clear none of the 240
-       plans that the search tries for latrd_1 routed. ``tests/route.test`` tests the crossing and
+       ``make check``): every pin of the four cells has 3 to 17 access
+       points in all four orientations (the README's Pin access table). Other nets' met1 is kept off pin pads, tabs,
+       bars and input risers. q's met1 still crosses latrd_1's Z riser on an
+       internal track (``plan:rule:met1_clear_of_pins``, listed miss
+       cells-9.2), because with every pin shape kept clear none of the
+       plans that the search tried for latrd_1 routed. ``tests/route.test`` tests the crossing and
        track checks, ``tests/cells.test`` counts free tracks from the LEF,
        and ``tests/pin_access.test`` compares one pin's count with the
        generator's own.
