@@ -175,6 +175,40 @@ test leakage-1.4 {an output that floats is held only where it is a pin} -body {
     leakage::states $model
 } -returnCodes error -match glob -result {net Z of geral_rdrv_4 floats in a legal state: A 0, RE 0*}
 
+# The source on an output held high delivers what leaks through the off
+# pull-down, so it counts with the supply; one held low only sinks what
+# the supply already delivered
+test leakage-1.5 {the current of a copy adds its output source's only where the output is held high} -body {
+    global header
+    set model [balance::load_description geral_rdrv_4 [file join $root cells geral_rdrv_4.tcl]]
+    set states [leakage::states $model]
+    set deck [leakage::deck $model $states [balance::paths $model] [netlist geral_rdrv_4] $header tt_025C_1v80 1.8]
+    set found {}
+    foreach state $states number [geral::network::indices [llength $states]] {
+        incr number
+        foreach prefix {g k} copy {geral kit} {
+            if {![regexp -line "^\\.meas tran ${copy}_$number avg par\\('-1e12\\*\\((.*)\\)'\\)" $deck -> sum]} {
+                error "no current measure for copy $copy of state $number"
+            }
+            lappend found "[dict get $state text]: $sum"
+        }
+    }
+    join $found \n
+} -result [join {
+    {A 0, RE 0, Z held low: i(vg1)}
+    {A 0, RE 0, Z held low: i(vk1)}
+    {A 0, RE 0, Z held high: i(vg2) + i(vg2_Z)}
+    {A 0, RE 0, Z held high: i(vk2) + i(vk2_Z)}
+    {A 0, RE 1: i(vg3)}
+    {A 0, RE 1: i(vk3)}
+    {A 1, RE 0, Z held low: i(vg4)}
+    {A 1, RE 0, Z held low: i(vk4)}
+    {A 1, RE 0, Z held high: i(vg5) + i(vg5_Z)}
+    {A 1, RE 0, Z held high: i(vk5) + i(vk5_Z)}
+    {A 1, RE 1: i(vg6)}
+    {A 1, RE 1: i(vk6)}
+} \n]
+
 # HAND CALCULATION
 # Current in pA from a rail at vdd through one device held off, with vdd
 # from drain to source. The device has no junction area, so only its
