@@ -109,7 +109,7 @@ geral_rdrv_4 is a NAND and NOR pre-driver with a plain output pair. Inverted A g
 
 Every pfet of geral_rdrv_4 holds the full supply in some held state. The pre-driver's pfets are at L = 0.18 um and the output pull-up's at 0.20 um. With the pull-up at 0.18 um the cell drew 22.8 pA in its worst held state at tt, three times ebufn_4, and at 0.20 um it draws 10.6 pA. The longer pull-up also slows the rise of Z, which was the fast edge of the enable arc, so the imbalance at tt fell from 1.159 to 1.066. A to Z rises in 352.9 ps against 332.4 ps at 0.18 um.
 
-geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, which would be drawn as two nfet fingers of 0.42 um and three pfet fingers of 0.80 um and take 23 sites. Every AOI22 pfet also holds the full supply in some held state, so the pfets are at L = 0.18 um, which slows the rise further. The pfets keep W/N in two fingers of 0.86 um, and the nfets are one finger of 0.5 um, which slows the fall to match. The cell routes in 19 sites, exactly the area of dlxtp_1 plus xnor2_1. A pfet at L = 0.19 um or longer anywhere in the cell takes a 20th site, which is why the compare is not longer.
+geral_camx_1 is the storage loop of geral_latbit_1 with an AOI22 on q and m. By plain W/N the AOI22's devices would be n 0.84 um and p 1.72 um, and such an AOI22 rises more slowly than it falls (design review finding R3). The measured stack factors of the reference bench ask for n 0.785 um and p 2.39 um, which would be drawn as two nfet fingers of 0.42 um and three pfet fingers of 0.80 um and take 23 sites. Every AOI22 pfet also holds the full supply in some held state, so the pfets are at L = 0.18 um, which slows the rise further. The pfets keep W/N in two fingers of 0.86 um, and the nfets are one finger of 0.5 um, which slows the fall to match. The cell routes in 19 sites, exactly the area of dlxtp_1 plus xnor2_1. In every trial with a compare or write three-state pfet at L = 0.19 um or longer, the cell took a 20th site, which is why the compare is not longer.
 
 geral_latrd_1's read port has the same trade. Its q pfet holds the full supply while the port drives Z low, and its REB pfet while the port is off and another driver holds Z low, so both are at L = 0.18 um. The nfets are one stack of 0.5 um in place of two of 0.42 um, which keeps 17 sites. A folded pull-up of 2.58 um at L = 0.18 um would keep the earlier read speed in 20 sites, the whole of the locked area goal. With the kept sizing, RE to Z takes 145.0 ps (rise) and 143.6 ps (fall) at tt, against 120.3 and 104.0 ps with the port's pfets at L = 0.15 um.
 
@@ -187,18 +187,18 @@ Every cell that builds is over its bound:
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 349e509 in a fresh clone with an empty HOME took these times.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 5dd0d23 in a fresh clone with an empty HOME took these times.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 42.0 s | 41.4 s |
-| layout and netlists | 19.1 s | 31.3 s |
-| pin access | 2.6 s | 6.6 s |
-| extraction | 1.1 s | 1.6 s |
-| cell tests | 4.8 s | 6.9 s |
-| planned cells | 6.5 s | 9.2 s |
-| bench tests | 25.7 s | 23.6 s |
-| signoff run, one fault | 81.9 s | 129.4 s |
-| whole | 184 s | 250 s |
+| unit tests | 67.3 s | 67.4 s |
+| layout and netlists | 25.6 s | 52.6 s |
+| pin access | 3.9 s | 8.5 s |
+| extraction | 1.6 s | 3.2 s |
+| cell tests | 6.3 s | 9.7 s |
+| planned cells | 9.7 s | 11.7 s |
+| bench tests | 34.1 s | 39.4 s |
+| signoff run, one fault | 120.3 s | 195.1 s |
+| whole | 269 s | 388 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (140 plans, about 9 s). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient. Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and its leakage bench about 5 s a corner for latrd_1's 18 states. Characterisation and the block are not built yet.
