@@ -201,4 +201,4 @@ CI must finish within 60 minutes on two cores. `make check` prints the time of e
 | signoff run, one fault | 120.3 s | 195.1 s |
 | whole | 269 s | 388 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and its leakage bench about 5 s a corner for latrd_1's 18 states. Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and the leakage bench about 7 s a corner for geral_latrd_1, whose 18 held states are the most. Characterisation and the block are not built yet.
