@@ -44,45 +44,12 @@ proc settings {cell} {
         SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD $vdd SIGNOFF_TEMP 25]
 }
 
-# Runs the bench as signoff does and returns its exit code, output and
-# error output. A setting given as {} is left unset.
+# The bench in a run folder of its own
 proc run_bench {arguments changes {path {}}} {
-    global env scratch runs bench
+    global scratch runs bench
     set folder [file join $scratch run[incr runs]]
     file mkdir $folder
-    set changes [dict merge [dict create SIGNOFF_DIR $folder] $changes]
-    if {$path ne {}} {
-        dict set changes PATH $path
-    }
-    set saved [dict create]
-    dict for {name value} $changes {
-        if {[info exists env($name)]} {
-            dict set saved $name $env($name)
-        }
-        if {$value eq {}} {
-            unset -nocomplain env($name)
-        } else {
-            set env($name) $value
-        }
-    }
-    set errors [file join $folder stderr.txt]
-    set status [catch {exec tclsh $bench {*}$arguments 2> $errors} output options]
-    foreach name [dict keys $changes] {
-        if {[dict exists $saved $name]} {
-            set env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain env($name)
-        }
-    }
-
-    set code 0
-    if {$status} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            error $output
-        }
-    }
-    return [list $code $output [read_text $errors] $folder]
+    return [run_command_bench $bench $folder $arguments $changes $path]
 }
 
 # A failed bench exits non-zero and prints no figure

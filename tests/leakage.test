@@ -65,43 +65,10 @@ proc settings {cell} {
         SIGNOFF_CORNER ${process}_025C_1v80 SIGNOFF_VDD $vdd SIGNOFF_TEMP $temp]
 }
 
-# Runs the bench as signoff does and returns its exit code, output and
-# error output. A setting given as {} is left unset.
+# The bench in a run folder of its own
 proc run_bench {arguments changes {path {}}} {
-    global env bench
-    set folder [run_folder]
-    set changes [dict merge [dict create SIGNOFF_DIR $folder] $changes]
-    if {$path ne {}} {
-        dict set changes PATH $path
-    }
-    set saved [dict create]
-    dict for {name value} $changes {
-        if {[info exists env($name)]} {
-            dict set saved $name $env($name)
-        }
-        if {$value eq {}} {
-            unset -nocomplain env($name)
-        } else {
-            set env($name) $value
-        }
-    }
-    set errors [file join $folder stderr.txt]
-    set status [catch {exec tclsh $bench {*}$arguments 2> $errors} output options]
-    foreach name [dict keys $changes] {
-        if {[dict exists $saved $name]} {
-            set env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain env($name)
-        }
-    }
-    set code 0
-    if {$status} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            error $output
-        }
-    }
-    return [list $code $output [read_text $errors] $folder]
+    global bench
+    return [run_command_bench $bench [run_folder] $arguments $changes $path]
 }
 
 # A failed bench exits non-zero and prints no figure

@@ -47,3 +47,47 @@ proc listed_cells {root} {
     }
     return $cells
 }
+
+# COMMAND BENCHES
+# Runs a bench script in a run folder as signoff does, with the settings
+# changed for the run alone; a setting given as {} is left unset. Returns
+# the exit code, output, error output and the folder.
+proc run_command_bench {script folder arguments changes {path {}}} {
+    global env
+    set changes [dict merge [dict create SIGNOFF_DIR $folder] $changes]
+    if {$path ne {}} {
+        dict set changes PATH $path
+    }
+    set saved [dict create]
+    dict for {name value} $changes {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        if {$value eq {}} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
+    set errors [file join $folder stderr.txt]
+    set status [catch {exec tclsh $script {*}$arguments 2> $errors} output options]
+    foreach name [dict keys $changes] {
+        if {[dict exists $saved $name]} {
+            set env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
+
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error $output
+        }
+    }
+    set channel [open $errors]
+    set text [read $channel]
+    close $channel
+    return [list $code $output $text $folder]
+}
