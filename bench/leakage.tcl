@@ -34,11 +34,10 @@ namespace eval leakage {
     }
 }
 # The balance bench lends its description model; its main must not run
-if {[info exists ::procedures_only]} {
-    source [file join $leakage::root bench balance.tcl]
-} else {
-    set ::procedures_only 1
-    source [file join $leakage::root bench balance.tcl]
+set leakage::alone [expr {![info exists ::procedures_only]}]
+set ::procedures_only 1
+source [file join $leakage::root bench balance.tcl]
+if {$leakage::alone} {
     unset ::procedures_only
 }
 
@@ -272,7 +271,7 @@ proc leakage::deck {model states paths netlist header corner vdd} {
                 from=[balance::number $from] to=[balance::number $to]"
         }
 
-        set points [probes $model $kit $number $source]
+        set points [probes $model $kit $number]
         foreach probe $points index [geral::network::indices [llength $points]] {
             lappend measures ".meas tran level_${number}_$index find v([lindex $probe 2]) at=[balance::number $to]"
         }
@@ -285,10 +284,11 @@ proc leakage::deck {model states paths netlist header corner vdd} {
 # Every net of the cell that no input source drives is read at the end of
 # the window, inside the cell copy, and so are the kit cells' nets. Each
 # probe is {copy net node}.
-proc leakage::probes {model kit number source} {
+proc leakage::probes {model kit number} {
+    set driven [concat {*}[dict get $model inputs]]
     set probes {}
     foreach net [dict get $model nets] {
-        if {[dict exists $source $net]} {
+        if {$net in $driven} {
             continue
         }
         if {[dict exists [dict get $model pins] $net]} {
@@ -300,7 +300,7 @@ proc leakage::probes {model kit number source} {
     set nets {}
     dict for {name mapping} $kit {
         dict for {port net} $mapping {
-            if {![dict exists $source $net] && $net ni $nets} {
+            if {$net ni $driven && $net ni $nets} {
                 lappend nets $net
                 lappend probes [list "kit cells" $net k${number}_$net]
             }
@@ -316,15 +316,7 @@ proc leakage::check_levels {model states figures vdd} {
     set kit [kit_cells [dict get $model name]]
     foreach state $states number [geral::network::indices [llength $states]] {
         incr number
-        set source [dict create]
-        foreach input [dict get $model inputs] {
-            foreach pin $input {
-                if {$pin ne {}} {
-                    dict set source $pin -
-                }
-            }
-        }
-        set points [probes $model $kit $number $source]
+        set points [probes $model $kit $number]
         foreach probe $points index [geral::network::indices [llength $points]] {
             lassign $probe copy net
             if {$copy ne "cell" && ![dict exists $state sources $net]} {

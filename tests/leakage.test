@@ -316,8 +316,7 @@ proc levels {probed offset} {
     set model [geral_latbit]
     set state [lindex [leakage::states $model] 0]
     set figures [dict create]
-    set source {D - WE - WEB -}
-    set points [leakage::probes $model [leakage::kit_cells geral_latbit_1] 1 $source]
+    set points [leakage::probes $model [leakage::kit_cells geral_latbit_1] 1]
     foreach probe $points index [geral::network::indices [llength $points]] {
         lassign $probe copy net
         set value [expr {[dict get $state values $net] * $vdd}]
