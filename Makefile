@@ -4,8 +4,11 @@ PLANNED := $(sort $(basename $(notdir $(wildcard doc/planned/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell nproc)
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+PARTS := 0 1 2 3 4 5 6 static
+SLOWEST_FIRST := geral_camx_1 geral_latrd_1 geral_rdrv_4 geral_latbit_1
 
-.PHONY: all layout planned schematics extract lef pin-access check signoff clean
+.PHONY: all layout planned schematics extract lef pin-access characterise lib check signoff clean
 
 all: layout schematics
 
@@ -35,6 +38,23 @@ extract:
 # LEF in build/lef; fails on any pin with fewer than two
 pin-access:
 	GERAL_LEF_DIR=build/lef openroad -exit -no_init -no_splash scripts/pin_access.tcl > build/pin_access.txt
+
+# CHARACTERISATION
+# One job for each cell, corner and input slew, and one for the static
+# figures, each in a run folder of its own with one ngspice, JOBS at a time
+# and the slowest cells first. Needs the extracted netlists and the LEF.
+characterise:
+	rm -rf build/char build/lib
+	for cell in $(SLOWEST_FIRST); do for corner in $(CORNERS); do for part in $(PARTS); do \
+		echo "$$cell $$corner $$part build/char/$$corner/$$cell.$$part.tcl"; done; done; done \
+		| xargs -P $(JOBS) -L 1 tclsh char/characterise.tcl
+	for corner in $(CORNERS); do \
+		tclsh char/liberty.tcl $$corner build/char/$$corner build/lef build/lib/geral__$$corner.lib $(CELLS) || exit 1; \
+	done
+
+# Committed Liberty is the rebuilt Liberty, copied by hand after a change
+lib: characterise
+	cp $(addprefix build/lib/geral__,$(addsuffix .lib,$(CORNERS))) lib/
 
 # Committed LEF is the rebuilt LEF, copied by hand after a layout change
 lef: layout

@@ -85,6 +85,7 @@ step "unit tests" tests tests/runner.test tests/network.test tests/euler.test te
 step "layout and netlists" make all
 step "pin access" pin_access
 step "extraction" make -s extract
+step "characterisation" make -s characterise
 step "cell tests" tests tests/cells.test tests/schematic.test tests/pin_access.test
 step "planned cells" tests tests/planned.test
 step "bench tests" tests tests/leakage.test tests/reference.test tests/balance.test
