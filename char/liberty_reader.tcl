@@ -1,8 +1,9 @@
 namespace eval liberty_reader {
-    # One alternative for each token. The last one takes a single character
-    # that no other alternative accepts, so that the scan never skips text
+    # One alternative for each token. A string ends on its own line unless
+    # a backslash continues it. The last alternative takes a single
+    # character that no other accepts, so that the scan never skips text
     # and the parser can name what it found.
-    variable token {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\]|\\.)*"|\\[ \t]*\r?\n|[ \t\r\n]+|[(){}:;,]|(?:[^\s(){}:;,"\\/]|/(?!\*))+|.}
+    variable token {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\\n]|\\.)*"|\\[ \t]*\r?\n|[ \t\r\n]+|[(){}:;,]|(?:[^\s(){}:;,"\\/]|/(?!\*))+|.}
 
     variable kinds {}
     variable texts {}
