@@ -1,11 +1,12 @@
 CELLS := geral_latbit_1 geral_latrd_1 geral_rdrv_4 geral_camx_1
 KIT_CELLS := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__ebufn_1 sky130_fd_sc_hd__ebufn_4 sky130_fd_sc_hd__xnor2_1
+LIBERTY_TYPICAL := lib/geral__tt_025C_1v80.lib
 PLANNED := $(sort $(basename $(notdir $(wildcard doc/planned/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell nproc)
 
-.PHONY: all layout planned schematics extract lef pin-access check signoff clean
+.PHONY: all layout planned schematics extract lef pin-access verilog check signoff clean
 
 all: layout schematics
 
@@ -39,6 +40,12 @@ pin-access:
 # Committed LEF is the rebuilt LEF, copied by hand after a layout change
 lef: layout
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+
+# VERILOG MODELS
+# Committed models are the rebuilt ones, copied by hand after a change of
+# the typical Liberty
+verilog:
+	tclsh char/verilog.tcl $(LIBERTY_TYPICAL) build/verilog
 
 check:
 	scripts/check.sh
