@@ -79,7 +79,7 @@ open_items() {
 }
 
 # UNIT TESTS
-step "unit tests" tests tests/runner.test tests/network.test tests/euler.test tests/sizing.test tests/route.test tests/spice.test tests/describe.test
+step "unit tests" tests tests/runner.test tests/network.test tests/euler.test tests/sizing.test tests/route.test tests/spice.test tests/describe.test tests/verilog.test
 
 # CENTRAL CELLS
 step "layout and netlists" make all
