@@ -154,6 +154,22 @@ The goal is a worst held state at most twice the kit's at tt and ff. At ss no pf
 
 geral_camx_1 misses the goal at tt by 6%, and that row is in `signoff/pending`. In its worst state, the compare's q and SLB pfets, the feedback three-state's q pfet and the write three-state's WEB pfet hold the full supply. With the read and compare pfets at L = 0.15 um, the worst states at tt were 444.6 pA for latrd_1 (read port off, Z held low), 1,322 pA for rdrv_4 (A 1, RE 0, Z held low) and 887.6 pA for camx_1.
 
+## Verilog models
+
+The models in `verilog/` are written by `char/verilog.tcl` from the typical Liberty and are not edited by hand. `make verilog` writes them to `build/verilog` from `lib/geral__tt_025C_1v80.lib`, and after a Liberty change they are copied to `verilog/`, as LEF is. Until that file is committed, the models come from `tests/cases/geral__tt_025C_1v80.lib`, a typical Liberty written by our characteriser, and `tests/verilog.test` holds the committed models to it.
+
+Each model keeps the ports of the hand-written model it replaced, with VPWR, VGND, VPB and VNB under `USE_POWER_PINS`. The latch state is the reg IQ, which follows data_in while the Liberty's enable is true. A three-state output is 1'bz while its three_state expression is true. The specify delays are the cell_rise and cell_fall entries at index_1 = 4 and index_2 = 4 of each table, counted from 1, which is a 0.1224745 ns input slew and a 6.3 fF load at drive 1. The model states the index and its values above the specify block.
+
+| Liberty timing | Verilog |
+|---|---|
+| combinational | `(A -=> Z)`, `(A +=> Z)` or `(A => Z)` by timing_sense, after `if (SL)` where the group has a `when` |
+| rising_edge, falling_edge | `(posedge WE => (Q : D))`, with the latch's data_in as the data |
+| three_state_enable and three_state_disable | `(RE => Z)` with six delays, 0z and 1z from the disable's rise and fall, the others from the enable's |
+| three_state_enable alone | `(RE => Z)` with the enable's rise and fall |
+| setup and hold | `$setup` and `$hold`, one check for each of rise_constraint and fall_constraint |
+
+The generator writes nothing and exits 1 on a Liberty syntax error, a cell without timing, a table whose grid lacks the index, a row count that differs from index_1, a garbled number, a timing type that it does not model, or a negative setup or hold entry. Negative limits need `$setuphold`, which the generator does not write yet. `tests/verilog.test` compiles every model in Icarus and runs `tests/cases/geral_latrd_1_tb.v`, which writes and reads the bit and times Z against the specify entries to within the simulator's 1 ps precision.
+
 ## Planned cells
 
 `tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit b6c9423, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the six cells. The bound is the area of the kit cells each cell replaces.
@@ -183,6 +199,7 @@ Every cell that builds is over its bound:
 | signoff | DRC, abutment, LVS, extraction, LEF, originality, logic, benches and the sign-off verdict |
 | OpenROAD 26Q2 | pin access analysis on the sky130hd platform (`scripts/pin_access.tcl`) |
 | ngspice 45 | the leakage, reference and balance benches |
+| Icarus Verilog 13 | compiles the models and runs geral_latrd_1's testbench |
 | tclsh 8.6 with tcltest | unit tests |
 
 ## Budgets
