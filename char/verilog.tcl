@@ -252,7 +252,7 @@ proc verilog::supplies {cell} {
     return $supplies
 }
 
-# The latch as {state IQ enable TEXT data TEXT data_expression AST}
+# The latch as {state NAME enable VERILOG data VERILOG}
 proc verilog::latch {group names cell} {
     set line [dict get $group line]
     foreach statement [dict get $group body] {
@@ -269,8 +269,7 @@ proc verilog::latch {group names cell} {
         [liberty_reader::line_of $group data_in] "data_in of $cell"]
     set enable [expression [liberty_reader::value $group enable] $names \
         [liberty_reader::line_of $group enable] "enable of $cell"]
-    return [dict create state [lindex [dict get $group args] 0] \
-        enable [text $enable] data [text $data] data_expression $data]
+    return [dict create state [lindex [dict get $group args] 0] enable [text $enable] data [text $data]]
 }
 
 # TIMING
@@ -285,6 +284,10 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
     set seen [dict create]
     set points [dict create]
     set count 0
+    set names [dict create]
+    foreach input $inputs {
+        dict set names $input [list name $input]
+    }
     foreach pinName [concat $inputs $outputs] {
         set pin [dict get $pins $pinName]
         foreach group [liberty_reader::groups $pin timing] {
@@ -302,10 +305,6 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
             }
             set when {}
             if {[liberty_reader::has $group when]} {
-                set names [dict create]
-                foreach input $inputs {
-                    dict set names $input [list name $input]
-                }
                 set when [expression [liberty_reader::value $group when] $names \
                     [liberty_reader::line_of $group when] "when of $name $pinName"]
             }
@@ -319,8 +318,15 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
                     }
                     set rise [entry $library $group cell_rise $context delay]
                     set fall [entry $library $group cell_fall $context delay]
-                    foreach table [list $rise $fall] {
-                        dict set points [dict get $table point] 1
+                    set groupPoints {}
+                    foreach {table entry} [list cell_rise $rise cell_fall $fall] {
+                        if {[dict get $entry value] < 0} {
+                            fail [dict get $entry line] "$table of $context is negative at the stated index"
+                        }
+                        dict set points [dict get $entry point] 1
+                        if {[dict get $entry point] ni $groupPoints} {
+                            lappend groupPoints [dict get $entry point]
+                        }
                     }
                 }
                 setup_rising - setup_falling - hold_rising - hold_falling {
@@ -354,7 +360,7 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
                             set head "($edge $from => ($pinName $polarity: [dict get $latch data]))"
                         }
                         unique seen [list $when $edge $from $pinName] $line $context
-                        lappend paths [dict create when $when head $head point [dict get $rise point] \
+                        lappend paths [dict create when $when head $head points $groupPoints \
                             delays [list [dict get $rise value] [dict get $fall value]]]
                     }
                     three_state_enable - three_state_disable {
@@ -368,9 +374,9 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
                         if {![dict exists $states $key]} {
                             unique seen [list $when {} $from $pinName] $line $context
                             lappend paths [dict create when $when head "($from => $pinName)" \
-                                point [dict get $rise point] three_state $key]
+                                points {} three_state $key]
                         }
-                        dict set states $key $kind [list [dict get $rise value] [dict get $fall value] $line]
+                        dict set states $key $kind [list [dict get $rise value] [dict get $fall value] $line $groupPoints]
                     }
                     default {
                         lappend checks {*}[constraint $library $group $type $from $pinName $when $context]
@@ -383,12 +389,14 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
         fail [dict get $cell line] "$name has no timing"
     }
 
-    # Three-state delays. Liberty's disable rise is the output leaving 0
-    # for Z, and its fall leaving 1, which fill the 0z and 1z places of
-    # Verilog's six; the 01 and 10 places take the enable's rise and fall.
+    # SPECIFY LINES
     set lines {}
     set uniform [expr {[dict size $points] == 1}]
     foreach path $paths {
+        # Liberty's disable rise is the output leaving 0 for Z and its fall
+        # leaving 1, so they fill the 0z and 1z places of Verilog's six
+        # delays. The 01 and 10 places, which an enable pin never causes,
+        # take the enable's rise and fall.
         if {[dict exists $path three_state]} {
             set kinds [dict get $states [dict get $path three_state]]
             if {![dict exists $kinds enable]} {
@@ -396,13 +404,19 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
                 fail [lindex [dict get $kinds disable] 2] \
                     "three_state_disable timing of $name $pinName from $from has no three_state_enable beside it"
             }
-            lassign [dict get $kinds enable] rise fall
+            lassign [dict get $kinds enable] rise fall - pathPoints
             if {[dict exists $kinds disable]} {
-                lassign [dict get $kinds disable] offRise offFall
+                lassign [dict get $kinds disable] offRise offFall - offPoints
                 dict set path delays [list $rise $fall $offRise $rise $offFall $fall]
+                foreach point $offPoints {
+                    if {$point ni $pathPoints} {
+                        lappend pathPoints $point
+                    }
+                }
             } else {
                 dict set path delays [list $rise $fall]
             }
+            dict set path points $pathPoints
         }
         set line ""
         if {[dict get $path when] ne {}} {
@@ -410,8 +424,7 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
         }
         append line "[dict get $path head] = ([join [lmap delay [dict get $path delays] {format %.4f $delay}] {, }]);"
         if {!$uniform} {
-            lassign [dict get $path point] slew load
-            append line "  // $slew ns, $load pF"
+            append line "  // [join [lmap point [dict get $path points] {format "%s ns, %s pF" {*}$point}] { and }]"
         }
         lappend lines $line
     }
@@ -423,7 +436,9 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
             "    // Delays are cell_rise and cell_fall at index_1 = $row ($slew ns) and" \
             "    // index_2 = $column ($load pF) of every table, counted from 1."]
     } else {
-        set notes [list "    // Delays are cell_rise and cell_fall at index_1 = $row and index_2 = $column of every table, counted from 1."]
+        set notes [list \
+            "    // Delays are cell_rise and cell_fall at index_1 = $row and" \
+            "    // index_2 = $column of every table, counted from 1."]
     }
     return [dict create lines $lines notes $notes]
 }

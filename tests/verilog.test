@@ -273,7 +273,24 @@ test verilog-2.13 {a Liberty syntax error fails the command with its line, and n
     failure [run_generator [change_line $sampleText 425 {function :} function]]
 } -match glob -result {verilog: */case.lib line 425: expected ':' or '(' after function, found "!IQ"}
 
-test verilog-2.14 {a time unit other than 1ns fails} -body {
+# Line 210 is index_2 of geral_latbit_1's D to Q cell_rise
+test verilog-2.14 {tables of different loads at the index name their own on each path} -body {
+    set model [dict get [generate [change_line $sampleText 210 0.0063000000 0.0064000000] geral_latbit_1] geral_latbit_1]
+    list [regexp -inline {// Delays are[^\n]*\n[^\n]*} $model] [specify_lines $model]
+} -result {{{// Delays are cell_rise and cell_fall at index_1 = 4 and
+    // index_2 = 4 of every table, counted from 1.}} {{(D +=> Q) = (0.2722, 0.3134);  // 0.1224745 ns, 0.0064 pF and 0.1224745 ns, 0.0063 pF} {(posedge WE => (Q : D)) = (0.2514, 0.2787);  // 0.1224745 ns, 0.0063 pF}}}
+
+# Line 668 is index_2 of geral_latrd_1's disable cell_rise
+test verilog-2.15 {a three-state path names the loads of its disable tables as well} -body {
+    lindex [model_specify [change_line $sampleText 668 0.0063000000 0.0064000000] geral_latrd_1] 2
+} -result {(RE => Z) = (0.1243, 0.1119, 0.1243, 0.1243, 0.1119, 0.1119);  // 0.1224745 ns, 0.0063 pF and 0.1224745 ns, 0.0064 pF}
+
+# Line 214 is the fourth row of geral_latbit_1's D to Q cell_rise
+test verilog-2.16 {a negative delay fails} -body {
+    generate [change_line $sampleText 214 0.2721509000 -0.2721509000]
+} -returnCodes error -result {case.lib line 211: cell_rise of geral_latbit_1 Q from D (combinational) is negative at the stated index}
+
+test verilog-2.17 {a time unit other than 1ns fails} -body {
     generate [change_line $sampleText 6 1ns 1ps]
 } -returnCodes error -result {case.lib line 6: time_unit is '1ps', where 1ns is needed}
 
