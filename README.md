@@ -168,7 +168,7 @@ Each model keeps the ports of the hand-written model it replaced, with VPWR, VGN
 | three_state_enable alone | `(RE => Z)` with the enable's rise and fall |
 | setup and hold | `$setup` and `$hold`, one check for each of rise_constraint and fall_constraint |
 
-The generator writes nothing and exits 1 on a Liberty syntax error, a cell without timing, a table whose grid lacks the index, a row count that differs from index_1, a garbled number, a timing type that it does not model, or a negative setup or hold entry. Negative limits need `$setuphold`, which the generator does not write yet. `tests/verilog.test` compiles every model in Icarus and runs `tests/cases/geral_latrd_1_tb.v`, which writes and reads the bit and times Z against the specify entries to within the simulator's 1 ps precision.
+The generator writes nothing and exits 1 on a Liberty syntax error, a cell without timing, a table whose grid lacks the index, a row count that differs from index_1, a garbled number, a timing type that it does not model, or a negative entry. A negative setup or hold limit would need `$setuphold`, which the generator does not write yet. `tests/verilog.test` compiles every model in Icarus and runs `tests/cases/geral_latrd_1_tb.v`, which writes and reads the bit and times Z against the specify entries to within the simulator's 1 ps precision.
 
 ## Planned cells
 
