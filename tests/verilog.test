@@ -376,10 +376,10 @@ proc constraint_table {name base} {
         "                \}"] \n]
 }
 
-proc constraint_group {type setupBase {when {}}} {
+proc constraint_group {type base {when {}}} {
     set lines [list "            timing () \{" \
-        [constraint_table rise_constraint $setupBase] \
-        [constraint_table fall_constraint [expr {$setupBase + 0.5}]] \
+        [constraint_table rise_constraint $base] \
+        [constraint_table fall_constraint [expr {$base + 0.5}]] \
         "                related_pin : \"WE\";" \
         "                timing_type : \"$type\";"]
     if {$when ne {}} {
@@ -410,9 +410,9 @@ test verilog-4.1 {setup and hold become $setup and $hold checks at the stated in
 } -result {{$setup(posedge D, negedge WE, 0.1440);  // rise_constraint at 0.1224745 ns and 0.1224745 ns} {$setup(negedge D, negedge WE, 0.6440);  // fall_constraint at 0.1224745 ns and 0.1224745 ns} {$hold(negedge WE, posedge D, 0.2440);  // rise_constraint at 0.1224745 ns and 0.1224745 ns} {$hold(negedge WE, negedge D, 0.7440);  // fall_constraint at 0.1224745 ns and 0.1224745 ns}}
 
 test verilog-4.2 {a constraint with a when is conditioned on its reference edge} -body {
-    set text [with_constraints [list [constraint_group setup_rising 0.1 !D]]]
+    set text [with_constraints [list [constraint_group setup_rising 0.1 !WEB]]]
     lindex [model_specify $text geral_latbit_1] 2
-} -result {$setup(posedge D, posedge WE &&& ~D, 0.1440);  // rise_constraint at 0.1224745 ns and 0.1224745 ns}
+} -result {$setup(posedge D, posedge WE &&& ~WEB, 0.1440);  // rise_constraint at 0.1224745 ns and 0.1224745 ns}
 
 test verilog-4.3 {a negative limit fails, because $hold takes none} -body {
     generate [with_constraints [list [constraint_group hold_falling -0.2]]]
@@ -545,15 +545,24 @@ test verilog-5.8 {the committed models are the generator's output from the sampl
 set icarusModels [file join $scratch icarus]
 lassign [run_on $sample $icarusModels {}] icarusCode icarusText
 
+# Icarus reads $setup and $hold but does not run them, and warns so on
+# every compile. That warning is the only output let through.
 proc icarus {arguments} {
     set status [catch {exec iverilog -g2005 {*}$arguments 2>@1} text]
-    return [list $status [string trim $text]]
+    set lines {}
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {: warning: Timing checks are not supported\.$} $line]} {
+            lappend lines $line
+        }
+    }
+    return [list $status [join $lines \n]]
 }
 
-test verilog-6.1 {every model compiles in Icarus, with and without specify and power pins} -body {
+proc compile_models {folder cells} {
+    global scratch
     set results {}
     foreach cell $cells {
-        set path [file join $icarusModels $cell.v]
+        set path [file join $folder $cell.v]
         foreach options {{-gspecify} {} {-gspecify -DUSE_POWER_PINS} {-DUSE_POWER_PINS}} {
             lassign [icarus [list {*}$options -o [file join $scratch $cell.vvp] $path]] status text
             if {$status || $text ne ""} {
@@ -561,12 +570,24 @@ test verilog-6.1 {every model compiles in Icarus, with and without specify and p
             }
         }
     }
-    list $icarusCode [join $results \n]
+    return [join $results \n]
+}
+
+test verilog-6.1 {every model compiles in Icarus, with and without specify and power pins} -body {
+    list $icarusCode [compile_models $icarusModels $cells]
 } -result {0 {}}
+
+test verilog-6.2 {a model with setup and hold checks compiles in Icarus} -body {
+    set folder [file join $scratch checks]
+    file mkdir $folder
+    set text [with_constraints [list [constraint_group setup_falling 0.1] [constraint_group hold_falling 0.2 WEB]]]
+    write_text [file join $folder geral_latbit_1.v] [dict get [generate $text geral_latbit_1] geral_latbit_1]
+    compile_models $folder geral_latbit_1
+} -result {}
 
 # The testbench takes the model's own specify entries. RE's six delays
 # are 01, 10, 0z, z1, 1z and z0.
-test verilog-6.2 {a testbench writes and reads geral_latrd_1, and Z keeps the specify delays} -body {
+test verilog-6.3 {a testbench writes and reads geral_latrd_1, and Z keeps the specify delays} -body {
     set model [read_text [file join $icarusModels geral_latrd_1.v]]
     set lines [specify_lines $model]
     set number {([0-9.]+)}
