@@ -288,6 +288,11 @@ proc verilog::timing {library cell name inputs outputs pins latch} {
     foreach input $inputs {
         dict set names $input [list name $input]
     }
+
+    # A path may depend on the stored value, which the model keeps in a reg
+    if {$latch ne {}} {
+        dict set names [dict get $latch state] [list name [dict get $latch state]]
+    }
     foreach pinName [concat $inputs $outputs] {
         set pin [dict get $pins $pinName]
         foreach group [liberty_reader::groups $pin timing] {
