@@ -534,8 +534,8 @@ test verilog-5.7 {an unknown cell fails, and nothing is written} -body {
     failure [run_generator $sampleText {geral_rdrv_4 geral_missing_1}]
 } -match glob -result {verilog: no cell geral_missing_1 in */case.lib}
 
-test verilog-5.8 {the committed models are the generator's output from the sample} -body {
-    set models [generate $sampleText]
+test verilog-5.8 {the committed models are the generator's output from the committed typical Liberty} -body {
+    set models [generate [read_text [file join $root lib geral__tt_025C_1v80.lib]]]
     lmap cell $cells {
         expr {[dict get $models $cell] eq [read_text [file join $root verilog $cell.v]] ? "$cell same" : "$cell differs"}
     }

@@ -22,7 +22,7 @@ module geral_rdrv_4 (
     // index_2 = 4 (0.0252 pF) of every table, counted from 1.
     specify
         (A -=> Z) = (0.3367, 0.3185);
-        (RE => Z) = (0.2190, 0.2408, 0.2190, 0.2190, 0.2408, 0.2408);
+        (RE => Z) = (0.2190, 0.2408, 0.0703, 0.2190, 0.1324, 0.2408);
     endspecify
 
 endmodule
