@@ -31,7 +31,7 @@ Run every test, which also builds the library, extracts it and runs the whole si
 
     make check
 
-`make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, a summary of each layout (sites, free crossings of each pin, free met1 tracks, other nets' met1 over a pin, the plans tried, the attempt of the first routed plan and of the plan kept, and the attempt limit) to `build/layout`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it. `make pin-access` counts OpenROAD's access points for every pin in the four orientations into `build/pin_access.txt`, and fails on any pin of ours with fewer than two.
+`make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, a summary of each layout (sites, free crossings of each pin, free met1 tracks, other nets' met1 over a pin, the plans tried, the attempt of the first routed plan and of the plan kept, and the attempt limit) to `build/layout`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it. `make pin-access` counts OpenROAD's access points for every pin in the four orientations into `build/pin_access.txt`, and fails on any pin of ours with fewer than two. `make extract` writes the extracted netlists of our cells and of the kit cells they replace to `build/extracted`, `make characterise` writes the Liberty libraries from them to `build/lib` (see Characterisation), and `make verilog` writes the Verilog models from the committed typical Liberty to `build/verilog`. `make check` runs all of these.
 
 A test case that fails because the product falls short is kept and named in `tests/misses` with its reason. `tests/run` reports such a case and does not count it, and it counts a listed case that passes as a failure, so that the list is taken down when the fault is mended. Each listed miss also has a row in `signoff/pending`.
 
@@ -154,15 +154,49 @@ The goal is a worst held state at most twice the kit's at tt and ff. At ss no pf
 
 geral_camx_1 misses the goal at tt by 6%, and that row is in `signoff/pending`. In its worst state, the compare's q and SLB pfets, the feedback three-state's q pfet and the write three-state's WEB pfet hold the full supply. With the read and compare pfets at L = 0.15 um, the worst states at tt were 444.6 pA for latrd_1 (read port off, Z held low), 1,322 pA for rdrv_4 (A 1, RE 0, Z held low) and 887.6 pA for camx_1.
 
+## Characterisation
+
+The characteriser in `char/` writes one Liberty library a corner for tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 from the netlists that `signoff extract` writes. It is written in Tcl and drives ngspice 45 in batch. It takes each cell's pins, function, latch, three-state output and legal pairs from the description, and finds the arcs and their side states with the logic model of the balance bench. `make characterise` writes `build/lib`, and `make lib` copies the libraries to `lib/`, where sign-off's rebuilt check holds them to the rebuilt ones within 1% or 0.5 ps. Header, units and thresholds follow the kit's hd Liberty: delays at 50%, slews from 20 to 80%, derate 1.0, ns, pF, and leakage in nW.
+
+- **Models.** Each deck includes the .param lines of the process's section of `libs.tech/combined/sky130.lib.spice`, its parameter files (fet, and res and cap, which `models_global.spice` reads) and `models_global.spice` and `models_fet.spice`. The other device models are left out, because loading them takes about 7 s in each ngspice process.
+- **Grid.** Seven input slews, the kit's 0.01 to 1.5 ns, by seven loads, 0.5 to 80 fF at drive 1 times the cell's drive. The input edge is a straight ramp.
+- **Copies.** Each job is one ngspice process with one thread in a run folder of its own, for one cell, corner and slew. It holds one copy of the cell for each arc and side state, each with its own supply, and runs one transient for each load in a control block. Every net that the inputs do not drive starts at its level in the side state by `.ic`, so no copy needs a preparation sequence. The largest time step is 5 ps at no load, plus 0.25 ps for each fF of load at drive 1.
+- **Tables.** Each delay and slew is that of the slowest side state at its point. An arc that is not unate is split by `when` on a side input where both halves are unate (D to MATCH by SL), and otherwise on the stored value (SL to MATCH by IQ). A latch enable gives a rising_edge arc, and the latch group names WE and D.
+- **Three-state.** The enable arc starts with Z at the other rail. Sign-off does not simulate disable arcs, so we define ours as follows. Z is held at half vdd by a source, so that the driver sources or sinks a large current, and the delay runs from the enable's 50% crossing to the last time that the source's current crosses a tenth of its value before the edge. The enable's edge couples into Z, which is why the last crossing is taken. Disable transitions are written as 0, as in the kit. Z's capacitance is measured with the driver off.
+- **Power.** The internal energy of each arc is the charge that the copy's supply delivers from the input edge to the end of the run, times vdd, less the copy's standing current over that time and, where the output rises, the charge that the load took times vdd. The table holds the mean over the arc's side states. Leakage is taken for every held state of the leakage bench, with Z left off held at either rail, and the Liberty state takes the mean of the two.
+- **Pin capacitance.** Each input rises and falls with its complement in every settled side state, and its capacitance is the charge over the swing, the mean over the states.
+- **Setup and hold.** These are not characterised yet, and each storage cell's `complete` item at each corner stays in `signoff/pending` until they are.
+
+The table gives the rise and fall delays at index_1 = 4 and index_2 = 4 (a 0.1224745 ns slew and 6.3 fF a unit of drive) of the committed libraries, in ps.
+
+| Cell | Arc | Type | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|---|
+| geral_latbit_1 | D to Q | combinational | 272 / 313 | 434 / 433 | 186 / 235 |
+| geral_latbit_1 | WE to Q | rising edge | 251 / 279 | 388 / 382 | 177 / 212 |
+| geral_latrd_1 | D to Z | combinational | 375 / 381 | 526 / 616 | 277 / 257 |
+| geral_latrd_1 | WE to Z | rising edge | 342 / 365 | 479 / 579 | 255 / 250 |
+| geral_latrd_1 | RE to Z | three-state enable | 124 / 112 | 152 / 167 | 103 / 82 |
+| geral_latrd_1 | RE to Z | three-state disable | 3 / 3 | -4 / 10 | 9 / 1 |
+| geral_rdrv_4 | A to Z | combinational | 337 / 319 | 470 / 457 | 254 / 230 |
+| geral_rdrv_4 | RE to Z | three-state enable | 219 / 241 | 323 / 332 | 158 / 184 |
+| geral_rdrv_4 | RE to Z | three-state disable | 70 / 132 | 93 / 163 | 52 / 110 |
+| geral_camx_1 | D to MATCH when SL | combinational | 308 / 436 | 482 / 640 | 212 / 313 |
+| geral_camx_1 | D to MATCH when !SL | combinational | 479 / 394 | 680 / 637 | 350 / 266 |
+| geral_camx_1 | WE to MATCH | rising edge | 450 / 406 | 638 / 598 | 331 / 293 |
+| geral_camx_1 | SL to MATCH when IQ | combinational | 142 / 134 | 177 / 215 | 115 / 92 |
+| geral_camx_1 | SL to MATCH when !IQ | combinational | 177 / 167 | 229 / 277 | 139 / 113 |
+
+geral_latrd_1's read port is a three-state stack whose enable devices sit next to Z, so it stops driving within a few ps of RE's crossing. geral_rdrv_4 turns its output pair off through the NAND and NOR, which takes a gate delay. Sign-off's arcs check compares every delay and slew table with ngspice at one grid point and at the sharp bends, within 5% or 2 ps, and energy, capacitance and leakage within a factor of 1.35, and all of these pass at the three corners.
+
 ## Verilog models
 
-The models in `verilog/` are written by `char/verilog.tcl` from the typical Liberty and are not edited by hand. `make verilog` writes them to `build/verilog` from `lib/geral__tt_025C_1v80.lib`, and after a Liberty change they are copied to `verilog/`, as LEF is. Until that file is committed, the models come from `tests/cases/geral__tt_025C_1v80.lib`, a typical Liberty written by our characteriser, and `tests/verilog.test` holds the committed models to it.
+The models in `verilog/` are written by `char/verilog.tcl` from the committed typical Liberty and are not edited by hand. `make verilog` writes them to `build/verilog` from `lib/geral__tt_025C_1v80.lib`, and after a Liberty change they are copied to `verilog/`, as LEF is. Sign-off's rebuilt check holds the committed models to the ones just written, and `tests/verilog.test` does the same. The test's own Liberty cases are in `tests/cases/geral__tt_025C_1v80.lib`, an earlier typical Liberty of ours whose disable tables repeat the enable tables.
 
 Each model keeps the ports of the hand-written model it replaced, with VPWR, VGND, VPB and VNB under `USE_POWER_PINS`. The latch state is the reg IQ, which follows data_in while the Liberty's enable is true. A three-state output is 1'bz while its three_state expression is true. The specify delays are the cell_rise and cell_fall entries at index_1 = 4 and index_2 = 4 of each table, counted from 1, which is a 0.1224745 ns input slew and a 6.3 fF load at drive 1. The model states the index and its values above the specify block.
 
 | Liberty timing | Verilog |
 |---|---|
-| combinational | `(A -=> Z)`, `(A +=> Z)` or `(A => Z)` by timing_sense, after `if (SL)` where the group has a `when` |
+| combinational | `(A -=> Z)`, `(A +=> Z)` or `(A => Z)` by timing_sense, after `if (SL)` or `if (IQ)` where the group has a `when` |
 | rising_edge, falling_edge | `(posedge WE => (Q : D))`, with the latch's data_in as the data |
 | three_state_enable and three_state_disable | `(RE => Z)` with six delays, 0z and 1z from the disable's rise and fall, the others from the enable's |
 | three_state_enable alone | `(RE => Z)` with the enable's rise and fall |
@@ -198,7 +232,7 @@ Every cell that builds is over its bound:
 | xschem 3.4 | schematics and their netlists |
 | signoff | DRC, abutment, LVS, extraction, LEF, originality, logic, benches and the sign-off verdict |
 | OpenROAD 26Q2 | pin access analysis on the sky130hd platform (`scripts/pin_access.tcl`) |
-| ngspice 45 | the leakage, reference and balance benches |
+| ngspice 45 | the characteriser and the leakage, reference and balance benches |
 | Icarus Verilog 13 | compiles the models and runs geral_latrd_1's testbench |
 | tclsh 8.6 with tcltest | unit tests |
 
