@@ -88,7 +88,7 @@ step "extraction" make -s extract
 step "characterisation" make -s characterise
 step "cell tests" tests tests/cells.test tests/schematic.test tests/pin_access.test
 step "planned cells" tests tests/planned.test
-step "bench tests" tests tests/leakage.test tests/reference.test tests/balance.test
+step "bench tests" tests tests/leakage.test tests/reference.test tests/balance.test tests/char.test
 
 # SIGN-OFF
 echo "== open items (signoff/pending)"
