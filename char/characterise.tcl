@@ -2,12 +2,14 @@ namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}  ;# ns, 20 to 80%
     variable loads {0.0005 0.0012 0.0027 0.0063 0.0148 0.0345 0.08}            ;# pF at drive 1
-    variable lead 0.5e-9                    ;# from the initial levels to the arc
+    variable lead 0.2e-9                    ;# from the initial levels to the arc
     variable phase 3e-9                     ;# each preparation vector of the capacitance deck
     variable settle 2e-9                    ;# after the input ramp, at no load
     variable resistance 25e3                ;# ohm at drive 1, for the settling time of a load
-    variable step 5e-12                     ;# largest time step at no load
+    variable step 2e-12                     ;# largest time step at no load
     variable step_slope 250                 ;# more for each F of load at drive 1
+    variable ramp_points 8                  ;# steps along the fastest input ramps
+    variable charge_step 10e-12             ;# largest time step of the capacitance deck
     variable margin 0.1                     ;# of vdd, for levels before and after an arc
     variable thresholds {0.2 0.8}           ;# slew, of vdd
     variable capacitance_index 3            ;# slew of the capacitance figures
@@ -56,11 +58,13 @@ proc char::stop_time {start slew load drive} {
     return [expr {$start + [full_ramp $slew] + $settle + 5 * $resistance / $drive * $load}]
 }
 
-# Heavier loads give slower edges, which a longer step still resolves
-proc char::largest_step {load drive} {
+# A fast input ramp takes at least ramp_points steps, and heavier loads
+# give slower edges, which a longer step still resolves
+proc char::largest_step {slew load drive} {
     variable step
     variable step_slope
-    return [expr {$step + $step_slope * $load / $drive}]
+    variable ramp_points
+    return [expr {min($step, [full_ramp $slew] / $ramp_points) + $step_slope * $load / $drive}]
 }
 
 # INPUT WAVEFORMS
@@ -101,6 +105,87 @@ proc char::outputs {model} {
     return [lmap {pin direction} [dict get $model pins] {expr {$direction eq "output" ? $pin : [continue]}}]
 }
 
+# EQUIVALENT SIDE STATES
+# A side input that changes no other net of the logic, before the arc or
+# after it, cannot change the arc, so side states that differ only in such
+# inputs are measured once (D while the latch is closed, for example)
+proc char::idle_inputs {model measurement} {
+    set inputs [dict get $model inputs]
+    set index [dict get $measurement input]
+    set vector [dict get $measurement vector]
+    set before [dict get $measurement state]
+    set flipped [lreplace $vector $index $index [expr {1 - [lindex $vector $index]}]]
+    set after [balance::settle $model [balance::apply $model $flipped $before]]
+    set idle {}
+    foreach input $inputs position [geral::network::indices [llength $inputs]] {
+        if {$position == $index} {
+            continue
+        }
+        set quiet 1
+        foreach {state levels} [list $before $vector $after $flipped] {
+            set changed [lreplace $levels $position $position [expr {1 - [lindex $levels $position]}]]
+            set moved [balance::settle $model [balance::apply $model $changed $state]]
+            foreach net [dict get $model nets] {
+                if {$net ni $input && [dict get $moved $net] ne [dict get $state $net]} {
+                    set quiet 0
+                }
+            }
+        }
+        if {$quiet} {
+            lappend idle $position
+        }
+    }
+    return $idle
+}
+
+# Two side states of one arc are equivalent where they differ in one such
+# input, idle in both; each class of equivalent states keeps its first
+proc char::equivalent {model first second first_idle second_idle} {
+    if {[dict get $first input] != [dict get $second input] || [dict get $first start] != [dict get $second start]} {
+        return 0
+    }
+    set differ {}
+    foreach a [dict get $first vector] b [dict get $second vector] position [geral::network::indices [llength [dict get $first vector]]] {
+        if {$a != $b} {
+            lappend differ $position
+        }
+    }
+    if {[llength $differ] != 1 || $differ ni $first_idle || $differ ni $second_idle} {
+        return 0
+    }
+    set pins [lindex [dict get $model inputs] $differ]
+    dict for {net level} [dict get $first state] {
+        if {$net ni $pins && [dict get $second state $net] ne $level} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc char::distinct {model measurements} {
+    set idle [lmap measurement $measurements {idle_inputs $model $measurement}]
+    set count [llength $measurements]
+    set class [geral::network::indices $count]
+    foreach i [geral::network::indices $count] {
+        foreach j [geral::network::indices $count] {
+            if {$j <= $i || ![equivalent $model [lindex $measurements $i] [lindex $measurements $j] \
+                    [lindex $idle $i] [lindex $idle $j]]} {
+                continue
+            }
+            set from [lindex $class $j]
+            set to [lindex $class $i]
+            set class [lmap value $class {expr {$value == max($from, $to) ? min($from, $to) : $value}}]
+        }
+    }
+    set kept {}
+    foreach measurement $measurements index [geral::network::indices $count] {
+        if {[lindex $class $index] == $index} {
+            lappend kept $measurement
+        }
+    }
+    return $kept
+}
+
 # DISABLE ARCS
 # Each enable arc taken back: the enable falls from the state that the arc
 # left, with the output driven to a rail
@@ -137,7 +222,8 @@ proc char::disables {model measurements} {
 # One copy of the cell for each arc and side state, each with a supply of
 # its own. Every net that the inputs do not drive starts at its level in
 # the side state by .ic, so no copy needs a preparation sequence, and all
-# copies toggle at start. The control block runs one transient a load.
+# copies toggle at start. The control block runs one transient a load and
+# alters the load capacitors in between, which is far quicker than a reset.
 proc char::arc_deck {model measurements disables ports header netlist corner slew_index load_indices} {
     variable step
     variable lead
@@ -155,7 +241,9 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
     lassign [lmap share $thresholds {number [expr {$share * $vdd}]}] low high
 
     set lines [list "char_$cell: arcs at [dict get $corner name], slew [number [expr {$slew * 1e9}]] ns" \
-        {*}$header ".include $netlist" "" ".option method=gear" ".param cload=[number [load [lindex $load_indices 0] $drive]]"]
+        {*}$header ".include $netlist" "" ".option method=gear"]
+    set first_load [number [load [lindex $load_indices 0] $drive]]
+    set capacitors {}
     foreach measurement $measurements number [geral::network::indices [llength $measurements]] {
         incr number
         set instance k$number
@@ -176,7 +264,8 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
         }
         lappend lines "x$instance [connections $model $ports $instance] $cell"
         foreach output [outputs $model] {
-            lappend lines "c${instance}_$output ${instance}_$output 0 {cload}"
+            lappend lines "c${instance}_$output ${instance}_$output 0 $first_load"
+            lappend capacitors c${instance}_$output
         }
         set levels {}
         foreach net [dict get $model nets] {
@@ -191,7 +280,9 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
     # The disable copies hold the output at half vdd, so that the driver
     # sources or sinks a large current until it turns off. The enable's edge
     # couples into the output, so the delay runs to the last time that the
-    # current crosses a tenth of its value before the edge.
+    # current crosses a tenth of its value before the edge. The load does
+    # not reach a held output, so the disable is measured in the first
+    # transient alone and serves every load.
     foreach disable $disables number [geral::network::indices [llength $disables]] {
         incr number
         set instance z$number
@@ -226,9 +317,11 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
     foreach load_index $load_indices {
         set stop [stop_time $start $slew [load $load_index $drive] $drive]
         set end [number [expr {$stop - 1e-12}]]
-        set largest [largest_step [load $load_index $drive] $drive]
-        lappend lines "alterparam cload=[number [load $load_index $drive]]" "reset" \
-            "tran [number $largest] [number $stop] 0 [number $largest]"
+        set largest [largest_step $slew [load $load_index $drive] $drive]
+        foreach capacitor $capacitors {
+            lappend lines "alter $capacitor = [number [load $load_index $drive]]"
+        }
+        lappend lines "tran [number $largest] [number $stop] 0 [number $largest]"
         foreach measurement $measurements number [geral::network::indices [llength $measurements]] {
             incr number
             set instance k$number
@@ -259,7 +352,11 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
                 }
             }
         }
-        foreach disable $disables number [geral::network::indices [llength $disables]] {
+        foreach disable [expr {$load_index == [lindex $load_indices 0] ? $disables : {}}] \
+                number [geral::network::indices [llength $disables]] {
+            if {$disable eq {}} {
+                break
+            }
             incr number
             set instance z$number
             set name ${load_index}_$number
@@ -381,10 +478,11 @@ proc char::arc_records {model measurements disables figures corner start slew_in
                 delay $delay transition $transition energy $internal charges $charges disable 0]
         }
     }
+    set first [lindex $load_indices 0]
     foreach load_index $load_indices {
         foreach disable $disables number [geral::network::indices [llength $disables]] {
             incr number
-            set name ${load_index}_$number
+            set name ${first}_$number
             set input [lindex $inputs [dict get $disable input]]
             set where "[balance::input_name $input] falling ([dict get $disable side]) at load $load_index"
             set current [lindex [figure $figures zi_$name] 0]
@@ -521,7 +619,7 @@ proc char::side_states {model position} {
 }
 
 proc char::capacitance_deck {model ports header netlist corner} {
-    variable step
+    variable charge_step
     variable lead
     variable phase
     variable capacitance_index
@@ -596,7 +694,7 @@ proc char::capacitance_deck {model ports header netlist corner} {
                 ".meas tran fall_${number}_$lower integ i(v${instance}_$name) from=[number $fall] to=[number $stop]"
         }
     }
-    lappend lines "" ".tran [number $step] [number $stop]" {*}$measures ".end"
+    lappend lines "" ".tran [number $charge_step] [number $stop]" {*}$measures ".end"
     return [list [join $lines \n] $copies]
 }
 
@@ -642,7 +740,7 @@ proc char::run_arcs {model netlist corner slew_index folder {load_indices {}} {w
     if {$load_indices eq {}} {
         set load_indices [geral::network::indices [llength $loads]]
     }
-    set measurements [balance::measurements $model]
+    set measurements [distinct $model [balance::measurements $model]]
     set disables [disables $model $measurements]
     set ports [balance::ports $netlist [dict get $model name]]
     lassign [arc_deck $model $measurements $disables $ports [header $corner $whole] \
@@ -684,6 +782,9 @@ proc char::main {arguments} {
     set netlist [file join $root build extracted $cell.spice]
     if {![file exists $netlist]} {
         error "no extracted netlist $netlist"
+    }
+    if {$part ne "static"} {
+        slew $part
     }
     set folder [file join $root build char run $corner_name $cell.$part]
     file delete -force $folder
