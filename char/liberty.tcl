@@ -30,9 +30,17 @@ proc char::results {folder cell} {
         if {[dict get $result part] ne $index || [dict get $result cell] ne $cell} {
             error "[file join $folder $cell.$index.tcl] holds [dict get $result cell] part [dict get $result part]"
         }
+        if {![dict exists $result arcs]} {
+            error "[file join $folder $cell.$index.tcl] holds no arcs"
+        }
         lappend arcs {*}[dict get $result arcs]
     }
     set static [read_result [file join $folder $cell.static.tcl]]
+    foreach key {leakage capacitance} {
+        if {![dict exists $static $key]} {
+            error "[file join $folder $cell.static.tcl] holds no $key"
+        }
+    }
     return [dict create arcs $arcs leakage [dict get $static leakage] capacitance [dict get $static capacitance]]
 }
 
@@ -217,6 +225,11 @@ proc char::table {records edge quantity how} {
                 error "no $edge $quantity at slew $slew_index and load $load_index"
             }
             set values [dict get $points $key]
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "the $edge $quantity at slew $slew_index and load $load_index is '$value', not a number"
+                }
+            }
             switch -- $how {
                 slowest {lappend row [slowest $values]}
                 mean {lappend row [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]}
