@@ -29,11 +29,11 @@ module geral_camx_1 (
     // Delays are cell_rise and cell_fall at index_1 = 4 (0.1224745 ns) and
     // index_2 = 4 (0.0063 pF) of every table, counted from 1.
     specify
-        if (SL) (D +=> MATCH) = (0.3084, 0.4357);
-        if (~SL) (D -=> MATCH) = (0.4789, 0.3936);
-        (posedge WE => (MATCH : D)) = (0.4499, 0.4061);
-        if (IQ) (SL +=> MATCH) = (0.1417, 0.1337);
-        if (~IQ) (SL -=> MATCH) = (0.1772, 0.1673);
+        if (SL) (D +=> MATCH) = (0.3083, 0.4357);
+        if (~SL) (D -=> MATCH) = (0.4788, 0.3934);
+        (posedge WE => (MATCH : D)) = (0.4499, 0.4062);
+        if (IQ) (SL +=> MATCH) = (0.1418, 0.1337);
+        if (~IQ) (SL -=> MATCH) = (0.1772, 0.1674);
     endspecify
 
 endmodule

@@ -28,8 +28,8 @@ module geral_latbit_1 (
     // Delays are cell_rise and cell_fall at index_1 = 4 (0.1224745 ns) and
     // index_2 = 4 (0.0063 pF) of every table, counted from 1.
     specify
-        (D +=> Q) = (0.2722, 0.3135);
-        (posedge WE => (Q : D)) = (0.2514, 0.2787);
+        (D +=> Q) = (0.2721, 0.3135);
+        (posedge WE => (Q : D)) = (0.2514, 0.2788);
     endspecify
 
 endmodule

@@ -29,9 +29,9 @@ module geral_latrd_1 (
     // Delays are cell_rise and cell_fall at index_1 = 4 (0.1224745 ns) and
     // index_2 = 4 (0.0063 pF) of every table, counted from 1.
     specify
-        (D -=> Z) = (0.3750, 0.3807);
-        (posedge WE => (Z : D)) = (0.3423, 0.3649);
-        (RE => Z) = (0.1243, 0.1119, 0.0032, 0.1243, 0.0033, 0.1119);
+        (D -=> Z) = (0.3748, 0.3805);
+        (posedge WE => (Z : D)) = (0.3421, 0.3648);
+        (RE => Z) = (0.1244, 0.1120, 0.0030, 0.1244, 0.0030, 0.1120);
     endspecify
 
 endmodule

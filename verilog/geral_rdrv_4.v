@@ -21,8 +21,8 @@ module geral_rdrv_4 (
     // Delays are cell_rise and cell_fall at index_1 = 4 (0.1224745 ns) and
     // index_2 = 4 (0.0252 pF) of every table, counted from 1.
     specify
-        (A -=> Z) = (0.3367, 0.3185);
-        (RE => Z) = (0.2190, 0.2408, 0.0703, 0.2190, 0.1324, 0.2408);
+        (A -=> Z) = (0.3366, 0.3185);
+        (RE => Z) = (0.2189, 0.2408, 0.0699, 0.2189, 0.1323, 0.2408);
     endspecify
 
 endmodule
