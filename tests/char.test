@@ -303,6 +303,37 @@ test char-2.11 {a non-unate arc that no side input splits is split by the stored
     }]
 } -result {{SL IQ positive_unate 4} {SL !IQ negative_unate 4}}
 
+# EQUIVALENT SIDE STATES
+proc side_texts {cell} {
+    set model [description $cell]
+    lmap measurement [char::distinct $model [balance::measurements $model]] {
+        string cat [balance::input_name [lindex [dict get $model inputs] [dict get $measurement input]]] \
+            " " [dict get $measurement start] " (" [dict get $measurement side] ")"
+    }
+}
+
+test char-2.12 {geral_camx_1's SL arcs keep one side state for each stored value and edge} -body {
+    lsearch -all -inline [side_texts geral_camx_1] SL/SLB*
+} -result {{SL/SLB 0 (D 0, WE 0, m 0)} {SL/SLB 0 (D 0, WE 0, m 1)} {SL/SLB 1 (D 0, WE 0, m 0)} {SL/SLB 1 (D 0, WE 0, m 1)}}
+
+test char-2.13 {side states that differ in an input which moves a net stay apart} -body {
+    list [llength [side_texts geral_camx_1]] [lsearch -all -inline [side_texts geral_camx_1] WE/WEB*]
+} -result {12 {{WE/WEB 0 (D 0, SL 0, m 0)} {WE/WEB 0 (D 0, SL 1, m 0)} {WE/WEB 0 (D 1, SL 0, m 1)} {WE/WEB 0 (D 1, SL 1, m 1)}}}
+
+test char-2.14 {D is idle while the latch is closed, and WE where the latch already holds D} -body {
+    set model [description geral_camx_1]
+    lmap measurement [balance::measurements $model] {
+        expr {[dict get $measurement input] == 2 && [dict get $measurement start] == 0 \
+            ? "[dict get $measurement side]: [char::idle_inputs $model $measurement]" : [continue]}
+    }
+} -result {{D 0, WE 0, m 0: 0} {D 0, WE 0, m 1: 0 1} {D 0, WE 1, m 1: 1} {D 1, WE 0, m 0: 0 1} {D 1, WE 0, m 1: 0} {D 1, WE 1, m 0: 1}}
+
+test char-2.15 {geral_latrd_1 keeps six arcs and two disables} -body {
+    set model [description geral_latrd_1]
+    set kept [char::distinct $model [balance::measurements $model]]
+    list [llength $kept] [llength [char::disables $model $kept]]
+} -result {6 2}
+
 # BROKEN INPUT
 test char-3.1 {a job whose extracted netlist is missing exits 1 and writes no result} -body {
     set copy [product_copy {}]
@@ -713,8 +744,8 @@ proc hand_energy {folder} {
     if {![regexp -line {^\* D rising \(WE 1, m 1\)\n(v(k\d+)_vpwr) \S+ 0 (\S+)$} $deck -> source instance supply]} {
         error "the deck has no copy of D rising with WE 1 and m 1"
     }
-    if {![regexp -line {^alterparam cload=(\S+)$} $deck -> load]} {
-        error "the deck sets no load"
+    if {![regexp -line "^c${instance}_Q \\S+ 0 (\\S+)\$" $deck -> load]} {
+        error "the deck sets no load on $instance"
     }
     set number [string range $instance 1 end]
     if {![regexp -line "^meas tran (e_0_$number) integ i\\($source\\) from=(\\S+) to=(\\S+)\$" $deck -> name from to]} {
