@@ -13,7 +13,6 @@ namespace eval char {
     variable margin 0.1                     ;# of vdd, for levels before and after an arc
     variable thresholds {0.2 0.8}           ;# slew, of vdd
     variable capacitance_index 3            ;# slew of the capacitance figures
-    variable supplies {VPWR supply VPB supply VGND 0 VNB 0}
 }
 set char::alone [expr {![info exists ::procedures_only]}]
 set ::procedures_only 1
@@ -78,27 +77,27 @@ proc char::waveform {before after vdd start ramp} {
         [number [expr {$start + $ramp}]] [number [expr {$after * $vdd}]])"
 }
 
+# The sources of one copy's inputs, each pin and its complement
+proc char::input_sources {instance inputs vector flipped vdd start ramp} {
+    set lines {}
+    foreach input $inputs before $vector after $flipped {
+        foreach pin $input inverted {0 1} {
+            if {$pin ne {}} {
+                lappend lines "v${instance}_$pin ${instance}_$pin 0\
+                    [waveform [expr {$inverted ? 1 - $before : $before}] [expr {$inverted ? 1 - $after : $after}] \
+                        $vdd $start $ramp]"
+            }
+        }
+    }
+    return $lines
+}
+
 # NETLIST
+# The balance bench's connections, with a supply of the copy's own
 proc char::connections {model ports instance} {
-    variable supplies
-    set pins [dict get $model pins]
-    foreach pin [dict keys $pins] {
-        if {$pin ni $ports} {
-            error "the .subckt of [dict get $model name] has no port $pin"
-        }
-    }
-    set nodes {}
-    foreach port $ports {
-        if {[dict exists $supplies $port]} {
-            set node [dict get $supplies $port]
-            lappend nodes [expr {$node eq "supply" ? "${instance}_vpwr" : $node}]
-        } elseif {[dict exists $pins $port]} {
-            lappend nodes ${instance}_$port
-        } else {
-            error "port $port of [dict get $model name] is neither a pin nor a supply"
-        }
-    }
-    return $nodes
+    return [lmap node [balance::connections $model $ports $instance] {
+        expr {$node eq "vpwr" ? "${instance}_vpwr" : $node}
+    }]
 }
 
 proc char::outputs {model} {
@@ -253,15 +252,7 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
 
         lappend lines "" "* [balance::input_name [lindex $inputs $index]] [expr {[lindex $vector $index] ? "falling" : "rising"}]\
             ([dict get $measurement side])" "v${instance}_vpwr ${instance}_vpwr 0 [number $vdd]"
-        foreach input $inputs before $vector after $flipped {
-            foreach pin $input inverted {0 1} {
-                if {$pin ne {}} {
-                    lappend lines "v${instance}_$pin ${instance}_$pin 0\
-                        [waveform [expr {$inverted ? 1 - $before : $before}] [expr {$inverted ? 1 - $after : $after}] \
-                            $vdd $start [full_ramp $slew]]"
-                }
-            }
-        }
+        lappend lines {*}[input_sources $instance $inputs $vector $flipped $vdd $start [full_ramp $slew]]
         lappend lines "x$instance [connections $model $ports $instance] $cell"
         foreach output [outputs $model] {
             lappend lines "c${instance}_$output ${instance}_$output 0 $first_load"
@@ -292,15 +283,7 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
         set flipped [lreplace $vector $index $index 0]
         lappend lines "" "* [balance::input_name [lindex $inputs $index]] falling, $output off ([dict get $disable side])" \
             "v${instance}_vpwr ${instance}_vpwr 0 [number $vdd]" "v${instance}_$output ${instance}_$output 0 $half"
-        foreach input $inputs before $vector after $flipped {
-            foreach pin $input inverted {0 1} {
-                if {$pin ne {}} {
-                    lappend lines "v${instance}_$pin ${instance}_$pin 0\
-                        [waveform [expr {$inverted ? 1 - $before : $before}] [expr {$inverted ? 1 - $after : $after}] \
-                            $vdd $start [full_ramp $slew]]"
-                }
-            }
-        }
+        lappend lines {*}[input_sources $instance $inputs $vector $flipped $vdd $start [full_ramp $slew]]
         lappend lines "x$instance [connections $model $ports $instance] $cell"
         set levels {}
         foreach net [dict get $model nets] {
