@@ -160,7 +160,7 @@ The characteriser in `char/` writes one Liberty library a corner for tt_025C_1v8
 
 - **Models.** Each deck includes the .param lines of the process's section of `libs.tech/combined/sky130.lib.spice`, its parameter files (fet, and res and cap, which `models_global.spice` reads) and `models_global.spice` and `models_fet.spice`. The other device models are left out, because loading them takes about 7 s in each ngspice process.
 - **Grid.** Seven input slews, the kit's 0.01 to 1.5 ns, by seven loads, 0.5 to 80 fF at drive 1 times the cell's drive. The input edge is a straight ramp.
-- **Copies.** Each job is one ngspice process with one thread in a run folder of its own, for one cell, corner and slew. It holds one copy of the cell for each arc and side state, each with its own supply, and runs one transient for each load in a control block. Every net that the inputs do not drive starts at its level in the side state by `.ic`, so no copy needs a preparation sequence. Side states that differ only in an input that moves no net of the logic, before the arc or after it, are measured once (D while the latch is closed, for example), which leaves 12 of geral_camx_1's 20 and 6 of geral_latrd_1's 10. The largest time step is the smaller of 2 ps and an eighth of the input ramp, plus 0.25 ps for each fF of load at drive 1. `tests/char.test` holds every delay of each cell at the lightest load and fastest slew to within 0.5 ps of a 1 ps step. At the heaviest load the step is 22 ps, and a sweep of slews 0, 3 and 6 at loads 0, 3 and 6 against a 1 ps step gave differences of up to 2.0 ps there, 0.3% of those delays.
+- **Copies.** Each job is one ngspice process with one thread in a run folder of its own, for one cell, corner and slew. It holds one copy of the cell for each arc and side state, each with its own supply, and runs one transient for each load in a control block. Every net that the inputs do not drive starts at its level in the side state by `.ic`, so no copy needs a preparation sequence. Side states that differ only in an input that moves no net of the logic, before the arc or after it, are measured once (D while the latch is closed, for example), which leaves 12 of geral_camx_1's 20 and 6 of geral_latrd_1's 10. The largest time step is the smaller of 2 ps and an eighth of the input ramp, plus 0.25 ps for each fF of load at drive 1. `tests/char.test` holds every delay of each cell at the lightest load and fastest slew to within 0.5 ps of a 1 ps step. At the heaviest load the step is 22 ps. A sweep of slews 0, 3 and 6 at loads 0, 3 and 6 at tt against a 1 ps step, run on the characteriser of commit 166a6bc, gave differences of up to 2.0 ps in delay and 1.1 ps in slew, all at the heaviest load, where every delay is over 500 ps.
 - **Tables.** Each delay and slew is that of the slowest side state at its point. An arc that is not unate is split by `when` on a side input where both halves are unate (D to MATCH by SL), and otherwise on the stored value (SL to MATCH by IQ). A latch enable gives a rising_edge arc, and the latch group names WE and D.
 - **Three-state.** The enable arc starts with Z at the other rail. Sign-off does not simulate disable arcs, so we define ours as follows. Z is held at half vdd by a source, so that the driver sources or sinks a large current, and the delay runs from the enable's 50% crossing to the last time that the source's current crosses a tenth of its value before the edge. The enable's edge couples into Z, which is why the last crossing is taken. No load reaches a held output, so the disable is measured in the lightest load's transient and written for every load. Disable transitions are written as 0, as in the kit. Z's capacitance is measured with the driver off.
 - **Power.** The internal energy of each arc is the charge that the copy's supply delivers from the input edge to the end of the run, times vdd, less the copy's standing current over that time and, where the output rises, the charge that the load took times vdd. The table holds the mean over the arc's side states. Leakage is taken for every held state of the leakage bench, with Z left off held at either rail, and the Liberty state takes the mean of the two.
