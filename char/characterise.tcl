@@ -224,7 +224,6 @@ proc char::disables {model measurements} {
 # copies toggle at start. The control block runs one transient a load and
 # alters the load capacitors in between, which is far quicker than a reset.
 proc char::arc_deck {model measurements disables ports header netlist corner slew_index load_indices} {
-    variable step
     variable lead
     variable thresholds
 
@@ -329,11 +328,6 @@ proc char::arc_deck {model measurements disables ports header netlist corner sle
             lappend lines \
                 "meas tran e_$name integ i(v${instance}_vpwr) from=[number $start] to=$end" \
                 "meas tran r_$name avg i(v${instance}_vpwr) from=[number [expr {$start / 2}]] to=[number $start]"
-            foreach pin $input {
-                if {$pin ne {}} {
-                    lappend lines "meas tran q_${name}_[string tolower $pin] integ i(v${instance}_$pin) from=[number $start] to=$end"
-                }
-            }
         }
         foreach disable [expr {$load_index == [lindex $load_indices 0] ? $disables : {}}] \
                 number [geral::network::indices [llength $disables]] {
@@ -392,16 +386,8 @@ proc char::figures {text load_indices} {
     return $figures
 }
 
-proc char::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "ngspice printed no $name"
-    }
-    return [dict get $figures $name]
-}
-
 # ARC RECORDS
-# Delays, slews, internal energy and input charge of every copy at every
-# load. Internal energy leaves out the copy's standing current and, where
+# Delays, slews and internal energy of every copy at every load. Internal energy leaves out the copy's standing current and, where
 # the output rises, the C V^2 that the supply puts into the load.
 proc char::arc_records {model measurements disables figures corner start slew_index load_indices} {
     variable margin
@@ -423,42 +409,36 @@ proc char::arc_records {model measurements disables figures corner start slew_in
                     so its energy cannot be shared out"
             }
 
-            set supplied [expr {-$vdd * [lindex [figure $figures e_$name] 0]}]
-            set standing [expr {-$vdd * [lindex [figure $figures r_$name] 0] * ($stop - 1e-12 - $start)}]
-            set charges [dict create]
-            foreach pin $input {
-                if {$pin ne {}} {
-                    dict set charges $pin [expr {-[lindex [figure $figures q_${name}_[string tolower $pin]] 0]}]
-                }
-            }
+            set supplied [expr {-$vdd * [lindex [balance::figure $figures e_$name] 0]}]
+            set standing [expr {-$vdd * [lindex [balance::figure $figures r_$name] 0] * ($stop - 1e-12 - $start)}]
 
             lassign [lindex [dict get $measurement edges] 0] output edge
             set edge_name ${name}_1
-            lassign [figure $figures d_$edge_name] delay targ trig
+            lassign [balance::figure $figures d_$edge_name] delay targ trig
             if {$trig < $start || $trig > $start + [full_ramp $slew]} {
                 error "the input of $where crosses half vdd at $trig s, off its ramp"
             }
             if {abs($delay - ($targ - $trig)) > 2e-14} {
                 error "the delay of $where is $delay s, which its trig and targ times do not give"
             }
-            set transition [lindex [figure $figures t_$edge_name] 0]
+            set transition [lindex [balance::figure $figures t_$edge_name] 0]
             if {$transition <= 0} {
                 error "the slew of $where is $transition s"
             }
             set levels [dict create b [expr {$edge eq "rise" ? 0 : $vdd}] a [expr {$edge eq "rise" ? $vdd : 0}]]
             dict for {moment level} $levels {
-                set value [lindex [figure $figures ${moment}_$edge_name] 0]
+                set value [lindex [balance::figure $figures ${moment}_$edge_name] 0]
                 if {abs($value - $level) > $margin * $vdd} {
                     error "the output of $where is at $value V [dict get {b before a after} $moment] the arc,\
                         not at [number $level] V"
                 }
             }
-            set swing [expr {[lindex [figure $figures a_$edge_name] 0] - [lindex [figure $figures b_$edge_name] 0]}]
+            set swing [expr {[lindex [balance::figure $figures a_$edge_name] 0] - [lindex [balance::figure $figures b_$edge_name] 0]}]
             set internal [expr {$supplied - $standing - ($edge eq "rise" ? $load * $vdd * $swing : 0)}]
             lappend records [dict create slew $slew_index load $load_index input [lindex $input 0] \
                 complement [lindex $input 1] start [dict get $measurement start] vector [dict get $measurement vector] \
                 side [dict get $measurement side] state [dict get $measurement state] output $output edge $edge \
-                delay $delay transition $transition energy $internal charges $charges disable 0]
+                delay $delay transition $transition energy $internal disable 0]
         }
     }
     set first [lindex $load_indices 0]
@@ -468,18 +448,18 @@ proc char::arc_records {model measurements disables figures corner start slew_in
             set name ${first}_$number
             set input [lindex $inputs [dict get $disable input]]
             set where "[balance::input_name $input] falling ([dict get $disable side]) at load $load_index"
-            set current [lindex [figure $figures zi_$name] 0]
+            set current [lindex [balance::figure $figures zi_$name] 0]
             if {abs($current) < 1e-6} {
                 error "the output of $where drives only $current A into half vdd before the disable"
             }
-            lassign [figure $figures z_$name] delay targ trig
+            lassign [balance::figure $figures z_$name] delay targ trig
             if {$trig < $start || $trig > $start + [full_ramp $slew]} {
                 error "the enable of $where crosses half vdd at $trig s, off its ramp"
             }
             lappend records [dict create slew $slew_index load $load_index input [lindex $input 0] \
                 complement [lindex $input 1] start 1 vector [dict get $disable vector] side [dict get $disable side] \
                 state [dict get $disable state] output [dict get $disable output] edge [dict get $disable edge] \
-                delay $delay transition 0 energy {} charges {} disable 1]
+                delay $delay transition 0 energy {} disable 1]
         }
     }
     return $records

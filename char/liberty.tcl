@@ -310,14 +310,12 @@ proc char::scalar_text {name indent} {
     return [list "$indent$name (\"scalar\") \{" "$indent    values(\"[value 0]\");" "$indent\}"]
 }
 
-proc char::cell_text {model results lef corner} {
+proc char::cell_text {model results lef} {
     set cell [dict get $model name]
     set drive [dict get $model drive]
-    set vdd [dict get $corner vdd]
     set pins [dict get $model pins]
     set latch [dict get $model latch]
     set three_state [dict get $model three_state]
-    set pairs [balance::pairs $model]
     set functions [functions $model]
     set records [dict get $results arcs]
     set arcs [arcs $model $records]
@@ -551,7 +549,7 @@ proc char::write_library {arguments} {
     set texts {}
     foreach cell $cells {
         set model [balance::load_description $cell [file join $root cells $cell.tcl]]
-        lappend texts [cell_text $model [results $folder $cell] [file join $lef_folder $cell.lef] $corner]
+        lappend texts [cell_text $model [results $folder $cell] [file join $lef_folder $cell.lef]]
     }
     set text "/* Written by char/liberty.tcl from the geral characterisation runs. */\n"
     append text [library_text geral__$corner_name $corner $texts]
