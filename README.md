@@ -21,7 +21,7 @@ The loop's minimum three-states have pfet stacks that are weaker than W/N predic
 
 ## Setting up
 
-The machine needs Magic, xschem, netgen, ngspice, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; a run that ends `SIGNOFF OPEN` still has items in `signoff/pending`.
+The machine needs Magic, xschem, netgen, ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; a run that ends `SIGNOFF OPEN` still has items in `signoff/pending`.
 
 Build the library from source:
 
