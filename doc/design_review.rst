@@ -79,9 +79,14 @@ First review
      - 3 by 3 constraint tables bracketed from a neighbour, one transient
        for both edges, a step chosen against 1 ps, and step times measured
        under ``taskset -c 0,1``.
-     - ``scripts/check.sh`` prints each step's time. ``bash .ci/run`` of the
-       first landing took 30.0 s on eight cores and 35.2 s under
-       ``taskset -c 0,1``, with no characterisation and no block yet.
+     - ``scripts/check.sh`` prints each step's time. ``bash .ci/run`` of
+       commit 5512088 took 522 s on eight cores and 1060 s under
+       ``taskset -c 0,1``, of which the characterisation of the four
+       central cells at three corners took 479 s (one transient for each
+       load with every side state in it, a step that ``tests/char.test``
+       holds to within 0.5 ps of 1 ps). Ten cells are projected at about
+       14 minutes on two cores. The constraint tables and the block are
+       not built yet.
    * - R7
      - A ROM bit drives one edge only, so its balance row has no figure.
      - medium

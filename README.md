@@ -238,18 +238,31 @@ Every cell that builds is over its bound:
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 5dd0d23 in a fresh clone with an empty HOME took these times.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 5512088 in a fresh clone with an empty HOME took these times.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 67.3 s | 67.4 s |
-| layout and netlists | 25.6 s | 52.6 s |
-| pin access | 3.9 s | 8.5 s |
-| extraction | 1.6 s | 3.2 s |
-| cell tests | 6.3 s | 9.7 s |
-| planned cells | 9.7 s | 11.7 s |
-| bench tests | 34.1 s | 39.4 s |
-| signoff run, one fault | 120.3 s | 195.1 s |
-| whole | 269 s | 388 s |
+| unit tests | 85.7 s | 83.4 s |
+| layout and netlists | 28.9 s | 46.1 s |
+| pin access | 3.6 s | 10.5 s |
+| extraction | 1.7 s | 3.6 s |
+| characterisation | 112.7 s | 479.2 s |
+| verilog models | 0.1 s | 0.1 s |
+| cell tests | 5.6 s | 13.1 s |
+| planned cells | 9.9 s | 19.1 s |
+| bench tests | 48.8 s | 62.3 s |
+| signoff run, three faults | 225.2 s | 343.0 s |
+| whole | 522 s | 1060 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and the leakage bench about 7 s a corner for geral_latrd_1, whose 18 held states are the most. Characterisation and the block are not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and the leakage bench about 7 s a corner for geral_latrd_1, whose 18 held states are the most. The block is not built yet.
+
+The characterisation budget on two cores is 20 minutes for the ten cells of the plan. The table gives the time of each cell's eight jobs at each corner, summed, from `taskset -c 0,1 make characterise JOBS=2` on the characteriser of commit 84b9ab9, which took 423 s.
+
+| Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| geral_latbit_1 | 18.9 s | 21.0 s | 18.0 s |
+| geral_latrd_1 | 78.1 s | 75.6 s | 75.6 s |
+| geral_rdrv_4 | 41.0 s | 42.5 s | 43.2 s |
+| geral_camx_1 | 134.1 s | 151.7 s | 143.0 s |
+
+The six cells still to come are combinational or three-state cells with two or three inputs and no storage. At geral_rdrv_4's 42 s a corner each, they would add about 760 s of jobs, or about 6.3 minutes on two cores, to the 8.0 minutes of the CI step above, so the ten cells would take about 14.3 minutes of the 20.
