@@ -156,7 +156,8 @@ Second review
      - Held. The project's configuration bounds the area of the other seven
        cells at 1.0 of the kit cells they replace. The column count from
        descriptions below shows that four of the later cells miss that
-       bound with the plain method. The energy bound needs Liberty.
+       bound with the plain method. Our Liberty now gives each arc's
+       internal energy, and the bound against the kit is not written yet.
      - ``geral:goals:*_area_bound`` and ``plan:case:energy_against_kit``.
 
 Routability and leakage
