@@ -221,6 +221,17 @@ proc balance::apply {model vector values} {
     return $values
 }
 
+# The settled state from an input vector, with the seeded nets set first
+# and the stored ones held while the rest of their loops follows
+proc balance::seeded_state {model vector nets bits stored} {
+    set values [unknown $model]
+    foreach net $nets bit $bits {
+        dict set values $net $bit
+    }
+    set values [settle $model [apply $model $vector $values] $stored]
+    return [settle $model $values]
+}
+
 proc balance::state_key {model values} {
     return [join [lmap net [dict get $model nets] {dict get $values $net}] {}]
 }
@@ -318,12 +329,7 @@ proc balance::measurements {model} {
     foreach index [geral::network::indices [llength $inputs]] {
         foreach vector [vectors [llength $inputs]] {
             foreach seed [vectors [llength $seeded]] {
-                set values [unknown $model]
-                foreach net $seeded bit $seed {
-                    dict set values $net $bit
-                }
-                set values [settle $model [apply $model $vector $values] $stored]
-                set before [settle $model $values]
+                set before [seeded_state $model $vector $seeded $seed $stored]
                 set flipped [lreplace $vector $index $index [expr {1 - [lindex $vector $index]}]]
                 set after [settle $model [apply $model $flipped $before]]
 
@@ -547,6 +553,27 @@ proc balance::simulate {folder deck} {
     return [ngspice_run $folder $deck {{set numdgt=10}}]
 }
 
+# One measure into the figures, as name -> {value targ trig}; a timed
+# measure must carry its targ and trig times
+proc balance::add_measure {figuresVar name value rest line timed} {
+    upvar 1 $figuresVar figures
+    if {![string is double -strict $value]} {
+        error "the measure $name is not a number: $line"
+    }
+    set targ {}
+    set trig {}
+    if {$timed} {
+        if {![regexp {^\s+targ=\s*(\S+)\s+trig=\s*(\S+)\s*$} $rest -> targ trig] \
+                || ![string is double -strict $targ] || ![string is double -strict $trig]} {
+            error "the measure $name has no targ and trig times: $line"
+        }
+    }
+    if {[dict exists $figures $name]} {
+        error "the measure $name is printed twice"
+    }
+    dict set figures $name [list $value $targ $trig]
+}
+
 # Every measure under the heading, as name -> {value targ trig}
 proc balance::figures {text} {
     set figures [dict create]
@@ -568,21 +595,7 @@ proc balance::figures {text} {
             error "garbled line among the measures: $line"
         }
         set name [string tolower $name]
-        if {![string is double -strict $value]} {
-            error "the measure $name is not a number: $line"
-        }
-        set targ {}
-        set trig {}
-        if {[string match delay_* $name]} {
-            if {![regexp {^\s+targ=\s*(\S+)\s+trig=\s*(\S+)\s*$} $rest -> targ trig] \
-                    || ![string is double -strict $targ] || ![string is double -strict $trig]} {
-                error "the measure $name has no targ and trig times: $line"
-            }
-        }
-        if {[dict exists $figures $name]} {
-            error "the measure $name is printed twice"
-        }
-        dict set figures $name [list $value $targ $trig]
+        add_measure figures $name $value $rest $line [string match delay_* $name]
     }
     if {!$heading} {
         error "ngspice printed no measurements"

@@ -66,12 +66,7 @@ proc leakage::states {model} {
     set seen [dict create]
     foreach vector [balance::vectors [llength $inputs]] {
         foreach seed [balance::vectors [llength $stored]] {
-            set values [balance::unknown $model]
-            foreach net $stored bit $seed {
-                dict set values $net $bit
-            }
-            set values [balance::settle $model [balance::apply $model $vector $values] $stored]
-            set values [balance::settle $model $values]
+            set values [balance::seeded_state $model $vector $stored $seed $stored]
 
             set floating [lmap net $held {expr {[off $model $values $net] ? $net : [continue]}}]
             foreach net $floating {

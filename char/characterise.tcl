@@ -364,21 +364,7 @@ proc char::figures {text load_indices} {
         if {![regexp {^([a-z]+_[0-9_]+\w*)\s+=\s+(\S+)(.*)$} $line -> name value rest]} {
             continue
         }
-        if {![string is double -strict $value]} {
-            error "the measure $name is not a number: $line"
-        }
-        set targ {}
-        set trig {}
-        if {[regexp {^[dtz]_} $name]} {
-            if {![regexp {^\s+targ=\s*(\S+)\s+trig=\s*(\S+)\s*$} $rest -> targ trig] \
-                    || ![string is double -strict $targ] || ![string is double -strict $trig]} {
-                error "the measure $name has no targ and trig times: $line"
-            }
-        }
-        if {[dict exists $figures $name]} {
-            error "the measure $name is printed twice"
-        }
-        dict set figures $name [list $value $targ $trig]
+        balance::add_measure figures $name $value $rest $line [regexp {^[dtz]_} $name]
     }
     if {$done ne $load_indices} {
         error "ngspice finished the loads {$done}, not {$load_indices}"
@@ -387,8 +373,9 @@ proc char::figures {text load_indices} {
 }
 
 # ARC RECORDS
-# Delays, slews and internal energy of every copy at every load. Internal energy leaves out the copy's standing current and, where
-# the output rises, the C V^2 that the supply puts into the load.
+# Delays, slews and internal energy of every copy at every load. Internal
+# energy leaves out the copy's standing current and, where the output
+# rises, the C V^2 that the supply puts into the load.
 proc char::arc_records {model measurements disables figures corner start slew_index load_indices} {
     variable margin
     set vdd [dict get $corner vdd]
@@ -565,12 +552,7 @@ proc char::side_states {model position} {
             continue
         }
         foreach seed [balance::vectors [llength $seeded]] {
-            set values [balance::unknown $model]
-            foreach net $seeded bit $seed {
-                dict set values $net $bit
-            }
-            set values [balance::settle $model [balance::apply $model $vector $values] $stored]
-            set values [balance::settle $model $values]
+            set values [balance::seeded_state $model $vector $seeded $seed $stored]
             set key [balance::state_key $model $values]
             if {![dict exists $seen $key]} {
                 dict set seen $key 1
