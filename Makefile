@@ -9,7 +9,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 PARTS := 0 1 2 3 4 5 6 static
 SLOWEST_FIRST := geral_camx_1 geral_latrd_1 geral_rdrv_4 geral_latbit_1
 
-.PHONY: all layout planned schematics extract lef pin-access characterise lib verilog check signoff clean
+.PHONY: all layout planned schematics extract lef pin-access characterise lib verilog block check signoff clean
 
 all: layout schematics
 
@@ -66,6 +66,22 @@ lef: layout
 # the typical Liberty
 verilog:
 	tclsh char/verilog.tcl $(LIBERTY_TYPICAL) build/verilog
+
+# BLOCK
+# Our own synthesis of the control and the generated array, then
+# OpenROAD-flow-scripts from the floorplan to the final GDS. Needs the
+# layout and lib/.
+KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(JOBS)
+
+block:
+	rm -rf build/block
+	mkdir -p build/block
+	KIT_LIB=$(KIT_LIB) OUT=build/block/control.v yosys -q -c block/synth.tcl -l build/block/synth.log
+	tclsh block/array.tcl build/block/geral_block.v
+	tclsh block/array.tcl build/block/geral_block_power.v power
+	$(BLOCK_FLOW)
 
 check:
 	scripts/check.sh
