@@ -70,7 +70,8 @@ verilog:
 # BLOCK
 # Our own synthesis of the control and the generated array, then
 # OpenROAD-flow-scripts from the floorplan to the final GDS. Needs the
-# layout and lib/.
+# layout and lib/, and writes the flow's output to build/block/flow.log
+# with its step times at the end.
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(JOBS)
@@ -81,7 +82,8 @@ block:
 	KIT_LIB=$(KIT_LIB) OUT=build/block/control.v yosys -q -c block/synth.tcl -l build/block/synth.log
 	tclsh block/array.tcl build/block/geral_block.v
 	tclsh block/array.tcl build/block/geral_block_power.v power
-	$(BLOCK_FLOW)
+	$(BLOCK_FLOW) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
+	sed -n '/^Log  *Elapsed/,/^Total/p' build/block/flow.log
 
 check:
 	scripts/check.sh

@@ -87,6 +87,10 @@ step "pin access" pin_access
 step "extraction" make -s extract
 step "characterisation" make -s characterise
 step "verilog models" make -s verilog
+
+# BLOCK
+step "block" make -s block
+step "block test" tests tests/block.test
 step "cell tests" tests tests/cells.test tests/schematic.test tests/pin_access.test
 step "planned cells" tests tests/planned.test
 step "bench tests" tests tests/leakage.test tests/reference.test tests/balance.test tests/char.test

@@ -8,6 +8,7 @@ source [file join $here lib ngspice.tcl]
 source [file join $here lib project.tcl]
 set procedures_only 1
 source [file join $root char liberty.tcl]
+source [file join $root char liberty_reader.tcl]
 
 set extracted [file join $root build extracted]
 set typical [char::corner tt_025C_1v80]
@@ -771,6 +772,40 @@ test char-7.1 {geral_latbit_1's internal energy of D rising is the hand figure w
         [expr {$energy * 1e15}] [expr {$hand * 1e15}]]
     list [dict get $record edge] [expr {abs($energy - $hand) <= 1e-3 * abs($hand)}]
 } -result {rise 1}
+
+# CLOCK PINS
+# CTS and repair_clock_inverters rewire the clock pins of their sinks, so
+# only the latch enable may be one; WEB, REB and SLB never.
+proc clock_pins {path} {
+    set pins {}
+    set library [liberty_reader::read_file $path]
+    foreach cell [liberty_reader::groups $library cell] {
+        foreach pin [liberty_reader::groups $cell pin] {
+            if {[string trim [liberty_reader::value $pin clock false] \"] eq "true"} {
+                lappend pins "[string trim [lindex [dict get $cell args] 0] \"] [string trim [lindex [dict get $pin args] 0] \"]"
+            }
+        }
+    }
+    return $pins
+}
+
+test char-8.1 {in every committed Liberty file the latch enable WE is the only clock pin} -body {
+    set found {}
+    foreach path [lsort [glob [file join $root lib geral__*.lib]]] {
+        lappend found [file tail $path] [clock_pins $path]
+    }
+    set found
+} -result {geral__ff_n40C_1v95.lib {{geral_latbit_1 WE} {geral_latrd_1 WE} {geral_camx_1 WE}} geral__ss_100C_1v60.lib {{geral_latbit_1 WE} {geral_latrd_1 WE} {geral_camx_1 WE}} geral__tt_025C_1v80.lib {{geral_latbit_1 WE} {geral_latrd_1 WE} {geral_camx_1 WE}}}
+
+test char-8.2 {a Liberty file that makes WEB a clock pin shows it} -body {
+    set folder [run_folder]
+    set text [read_text [file join $root lib geral__tt_025C_1v80.lib]]
+    set start [string first {pin ("WEB")} $text]
+    set at [string first {clock : "false"} $text $start]
+    set text [string replace $text $at [expr {$at + 14}] {clock : "true"}]
+    write_text [file join $folder web.lib] $text
+    lrange [clock_pins [file join $folder web.lib]] 0 1
+} -result {{geral_latbit_1 WE} {geral_latbit_1 WEB}}
 
 # Every background run ends before the scratch folder goes
 foreach name [dict keys $jobs] {
