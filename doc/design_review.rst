@@ -5,11 +5,12 @@ The plan was reviewed before any design work (findings R1 to R8), and a
 second review of the plan added five cases (S1 to S5). Probes of the first
 landed cells then found that they could not be used in a block (P1 to P4),
 and a review of the changed plan added R9 to R12. A third review found
-that the leakage fix had reached only the storage loops (R13 to R20, of
-which the cells answer R13, R15, R16 and R18 so far). This table follows each
-finding to the design change that answers it and to the test or run that
-covers it. Where nothing covers a finding yet, the open item is named
-as it stands in ``signoff/pending``.
+that the leakage fix had reached only the storage loops and that the
+block's flow loses supplies and stops in clock tree synthesis (R13 to
+R20, of which R13 to R16, R18 and R19 are answered so far). This table
+follows each finding to the design change that answers it and to the
+test or run that covers it. Where nothing covers a finding yet, the open
+item is named as it stands in ``signoff/pending``.
 
 First review
 ------------
@@ -30,8 +31,12 @@ First review
      - Our own Yosys script synthesises only the decode and control; the
        array is a structural netlist passed through SYNTH_NETLIST_FILES,
        with the bitlines set dont_touch before repair.
-     - Nothing yet. The block is not built (``plan:block``,
-       ``geral:routed``).
+     - ``make block`` takes ``block/control.v`` through ``block/synth.tcl``
+       and the array from ``block/array.tcl`` to a routed database, and
+       sign-off's routed check passes on it in CI (DRC in Magic and
+       KLayout, LVS with 3957 devices, at f641ae9). ``block/dont_touch.tcl``
+       sets the 24 bitlines dont_touch before the floorplan, and
+       ``tests/block.test`` finds them still set in the final database.
    * - R2
      - With Wp = 1.10 um every pull-up needs two fingers, and latbit_1,
        latrd_1 and camx_1 miss their area goals.
@@ -64,15 +69,19 @@ First review
      - geral_latbit_1 is in no block, so the routed check fails.
      - high
      - Each CAM entry has a valid bit in geral_latbit_1.
-     - Nothing yet (``geral:routed``).
+     - Sign-off's routed check, which finds all four row cells in the
+       routed block.
    * - R5
      - A word's clock gate opens one cycle late, so a write stores the next
        cycle's data.
      - medium
      - GATE is decoded from the write inputs before the edge, and the data
        flops capture on that same edge.
-     - Nothing yet. The block and its routed-netlist simulation are not
-       built (``plan:block``).
+     - The block decodes each clock gate's GATE from ``rf_we`` and
+       ``rf_waddr`` (``cam_we``, ``cam_waddr`` and ``rst`` for the CAM)
+       and captures the data on the same edge (``block/control.v``). The
+       routed-netlist simulation that would show it is not written yet
+       (``plan:block:simulation``).
    * - R6
      - CI does not fit 60 minutes on two cores.
      - medium
@@ -254,6 +263,18 @@ Routability and leakage
        checks pass for both cells. ``bench/reference/reference.sh`` gives the new
        reference inverter an FO4 rise over fall of 0.956 (tt), 0.886 (ss)
        and 1.094 (ff).
+   * - R11
+     - With dont_touch lifted after the floorplan, the resizer may swap a
+       geral cell for a kit cell of the same function, and the block loses
+       a row cell.
+     - ``block/dont_touch.tcl`` sets every geral instance dont_touch
+       before the floorplan, and nothing in the flow lifts it except the
+       supply hook of R14, which sets it again at once.
+     - ``tests/block.test``, which compares every geral instance of the
+       final database with the structural netlist and checks its
+       dont_touch flag. It fails on a copy in which one geral_rdrv_4 is
+       replaced by an ebufn_4 of the same name, and on one in which a
+       geral instance is released.
    * - R12
      - latbit_1's Q inverter pfet (L 0.15 um) is off with the full supply
        across it and leaks about 280 pA alone.
@@ -289,6 +310,17 @@ Third review
        ``tests/leakage.test`` compares one state of latbit_1 with a hand sum
        of single-device off currents, and failed when the bench's currents
        were doubled.
+   * - R14
+     - global_connect skips dont_touch instances (ODB-0383), so every
+       supply pin of the geral instances ends on no net while DRC passes.
+     - ``block/connect.tcl`` runs after the power step (POST_PDN_TCL). It
+       releases every dont_touch instance, runs global_connect and sets
+       them again. In the CI flow it connects 136 instances, the 120 geral
+       cells and the 16 WEB inverters of R19.
+     - ``tests/block.test`` compares every pin of the 120 geral instances
+       with its net, supplies included (1152 pins), and fails on a copy
+       with VPWR of one instance left open. Sign-off's LVS of the block
+       passes as well.
    * - R15
      - Longer pfets in latrd_1's read port and camx_1's compare break the
        balance rows, and the widths that restore it break the area goals.
@@ -317,6 +349,20 @@ Third review
      - ``leakage_geral_latrd_1`` and leakage-2.3, which checks that
        latrd_1's six port-off states are each measured with Z low and with
        Z high. latrd_1 now draws 11.4 pA in its worst state at tt.
+   * - R19
+     - CTS stops with ODB-0370 when it rewires a dont_touch latch enable
+       under a clock gate.
+     - CTS_ARGS names the root clock alone (``-clk_nets clk``), so the
+       gated nets to WE keep their structure, and WE is the only clock
+       pin in our Liberty. That was not enough. repair_clock_inverters,
+       which the flow runs before CTS, clones every inverter in a clock's
+       fan-out cone whatever its loads, and it stopped with ODB-0370 on
+       WEB of ``entry_0_valid`` although WEB is no clock pin. The inverter
+       that drives each WEB net is therefore dont_touch as well, which
+       repair_clock_inverters respects.
+     - The block's flow run in CI, which passes CTS. char-8.1 finds WE the
+       only clock pin of the committed Liberty files, and
+       ``tests/block.test`` compares every WE and WEB pin with its net.
 
 Column counts before layout
 ---------------------------

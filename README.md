@@ -31,7 +31,7 @@ Run every test, which also builds the library, extracts it and runs the whole si
 
     make check
 
-`make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, a summary of each layout (sites, free crossings of each pin, free met1 tracks, other nets' met1 over a pin, the plans tried, the attempt of the first routed plan and of the plan kept, and the attempt limit) to `build/layout`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it. `make pin-access` counts OpenROAD's access points for every pin in the four orientations into `build/pin_access.txt`, and fails on any pin of ours with fewer than two. `make extract` writes the extracted netlists of our cells and of the kit cells they replace to `build/extracted`, `make characterise` writes the Liberty libraries from them to `build/lib` (see Characterisation), and `make verilog` writes the Verilog models from the committed typical Liberty to `build/verilog`. `make check` runs all of these.
+`make` writes the layout views to `build/mag`, `build/gds` and `build/lef`, a summary of each layout (sites, free crossings of each pin, free met1 tracks, other nets' met1 over a pin, the plans tried, the attempt of the first routed plan and of the plan kept, and the attempt limit) to `build/layout`, and the schematic netlists to `build/xschem`. The committed LEF in `lef/` must equal the rebuilt one; after a layout change, `make lef` copies it. `make pin-access` counts OpenROAD's access points for every pin in the four orientations into `build/pin_access.txt`, and fails on any pin of ours with fewer than two. `make extract` writes the extracted netlists of our cells and of the kit cells they replace to `build/extracted`, `make characterise` writes the Liberty libraries from them to `build/lib` (see Characterisation), and `make verilog` writes the Verilog models from the committed typical Liberty to `build/verilog`. `make block` places and routes the register file and CAM block into `build/block` (see Block). `make check` runs all of these.
 
 A test case that fails because the product falls short is kept and named in `tests/misses` with its reason. `tests/run` reports such a case and does not count it, and it counts a listed case that passes as a failure, so that the list is taken down when the fault is mended. Each listed miss also has a row in `signoff/pending`.
 
@@ -204,6 +204,76 @@ Each model keeps the ports of the hand-written model it replaced, with VPWR, VGN
 
 The generator writes nothing and exits 1 on a Liberty syntax error, a cell without timing, a table whose grid lacks the index, a row count that differs from index_1, a garbled number, a timing type that it does not model, or a negative entry. A negative setup or hold limit would need `$setuphold`, which the generator does not write yet. `tests/verilog.test` compiles every model in Icarus and runs `tests/cases/geral_latrd_1_tb.v`, which writes and reads the bit and times Z against the specify entries to within the simulator's 1 ps precision.
 
+## Block
+
+The block in `block/` is a register file of 8 words by 8 bits and a CAM of 8 entries by 4 bits in one top, `geral_block`, placed and routed by OpenROAD-flow-scripts on the sky130hd platform. It holds every row cell of the library: 64 geral_latrd_1, 16 geral_rdrv_4, 32 geral_camx_1 and 8 geral_latbit_1. The decode and control are kit cells.
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk | 1 | in | clock; writes take place at its rising edge |
+| rst | 1 | in | synchronous reset, which clears the eight valid bits |
+| rf_we | 1 | in | writes rf_wdata into the word at rf_waddr |
+| rf_waddr | 3 | in | write address |
+| rf_wdata | 8 | in | write data |
+| rf_raddr | 3 | in | read address |
+| rf_rdata | 8 | out | the word at rf_raddr, with no clock |
+| cam_we | 1 | in | writes cam_wdata into the entry at cam_waddr and sets its valid bit |
+| cam_waddr | 3 | in | entry address |
+| cam_wdata | 4 | in | entry data |
+| cam_key | 4 | in | search key |
+| match | 8 | out | bit e is high while entry e is valid and holds cam_key |
+
+### Operation
+
+- **Write.** Each word and each CAM entry has a kit clock gate (dlclkp_1) whose output drives WE of its bits, and a kit inverter (inv_2) on that output drives WEB. GATE is decoded from rf_we and rf_waddr (cam_we, cam_waddr and rst for the CAM) before the rising edge, and kit flip-flops capture the data at the same edge. The latches are therefore open during the high phase that follows and close at the falling edge, with half a cycle of hold.
+- **Read.** Words 0 to 3 form bank 0 and words 4 to 7 bank 1. Each bank's latrd_1 read ports drive a local bitline for each bit, and one geral_rdrv_4 for each bit and bank drives the global bitline, enabled by rf_raddr[2]. The row enables decode only rf_raddr[1:0], so one read port of each bank is always on and no local bitline floats. Both cells invert, so rf_rdata is the stored word.
+- **Compare.** SL and SLB of each key bit run along the eight entries. A kit AND of the entry's four MATCH outputs and its valid bit gives match.
+- **Reset.** rst opens every entry's clock gate and its flip-flop writes 0 into the eight valid bits.
+
+### Flow
+
+`make block` builds it into `build/block` in three parts.
+
+1. `block/synth.tcl` synthesises `block/control.v` alone with Yosys and the kit's typical Liberty. The flow's own synthesis would stop on the bitlines, which have several three-state drivers each.
+2. `block/array.tcl` writes the top, with the control, the array and its bitlines as a structural netlist, and a second form with supply pins for the block test.
+3. OpenROAD-flow-scripts takes both netlists through SYNTH_NETLIST_FILES from the floorplan to the final GDS, with `lef/`, `build/gds` and `lib/geral__tt_025C_1v80.lib` for our cells. The flow's output goes to `build/block/flow.log`.
+
+The configuration is `block/config.mk`, with a 5 ns clock (`block/constraint.sdc`) and a core utilisation of 50%. Three settings keep the array intact.
+
+- `block/dont_touch.tcl` runs before the floorplan. It sets every geral instance, the inverter that drives each WEB net and the 24 bitlines dont_touch, because the floorplan's dead-logic removal and the resizer would otherwise remove three-state drivers or swap a geral cell for a kit cell.
+- `block/connect.tcl` runs after the power grid. global_connect skips dont_touch instances (ODB-0383), so the hook releases them, connects their supplies and sets them again.
+- CTS_ARGS builds the tree of clk alone, so the gated nets to WE keep their structure. repair_clock_inverters, which the flow runs before CTS, clones every inverter in the clock's fan-out whatever its loads, and stopped with ODB-0370 on WEB before its inverters were made dont_touch.
+
+Sign-off's routed check reads `6_final.odb` and `6_final.gds` under `build/block/results/sky130hd/geral_block/base`. `tests/block.test` runs `block/compare.tcl`, which compares every geral instance of the final database with the netlist with supplies: its cell, every pin and its net, and its dont_touch flag, and the dont_touch flag of every bitline. A pin may reach its net through kit buffers that the flow inserted.
+
+### Figures
+
+From `taskset -c 0,1 make block JOBS=2` at commit f641ae9. The flow's database after each step was the same as in a run on eight cores.
+
+| Figure | Value |
+|---|---|
+| core area | 6869.1 um2 |
+| cell area, taps included | 4386.7 um2 in 397 instances |
+| geral cells | 2612.5 um2 in 120 instances (2088 sites) |
+| utilisation | 63.9% |
+| wire length after detailed routing | 7942 um |
+| worst setup slack at tt, 5 ns | 0.55 ns |
+
+The utilisation is above the 50% asked for, because the flow adds 44 port buffers, 13 clock buffers and 96 taps after the floorplan. The slack is the flow's own report with the kit's and our typical Liberty, and the block is not timed at the other corners yet.
+
+| Flow step | Time on two cores |
+|---|---|
+| synthesis of the control and the array netlist | 2 s |
+| floorplan, taps and power grid | 0 s |
+| placement | 2 s |
+| clock tree | 4 s |
+| global routing | 12 s |
+| detailed routing | 54 s |
+| fill, GDS merge and reports | 7 s |
+| whole `make block`, with the flow's start-up for each step | 114 s |
+
+The flow prints its step times at the end of `build/block/flow.log`, and `make block` repeats them.
+
 ## Planned cells
 
 `tests/planned.test` builds the descriptions in `doc/planned` into `build/planned` (`make planned` does the same), one Magic process a cell. They are not in `signoff/geral.toml` yet, because they have no schematics or Verilog. The figures below come from builds of commit b6c9423, each on one core (`taskset`), and a sign-off drc run of a scratch configuration that lists the six cells. The bound is the area of the kit cells each cell replaces.
@@ -231,7 +301,9 @@ Every cell that builds is over its bound:
 | Magic 8.3 | layout generation, GDS and LEF |
 | xschem 3.4 | schematics and their netlists |
 | signoff | DRC, abutment, LVS, extraction, LEF, originality, logic, benches and the sign-off verdict |
-| OpenROAD 26Q2 | pin access analysis on the sky130hd platform (`scripts/pin_access.tcl`) |
+| OpenROAD 26Q2 | pin access analysis on the sky130hd platform (`scripts/pin_access.tcl`) and the block test (`block/compare.tcl`) |
+| OpenROAD-flow-scripts | the block, from the floorplan to the final GDS, on the sky130hd platform |
+| Yosys 0.69 | synthesis of the block's control (`block/synth.tcl`) |
 | ngspice 45 | the characteriser and the leakage, reference and balance benches |
 | Icarus Verilog 13 | compiles the models and runs geral_latrd_1's testbench |
 | tclsh 8.6 with tcltest | unit tests |
