@@ -1,0 +1,20 @@
+# Not a bug: a kit delay buffer (sky130_fd_sc_hd__clkdlybuf4s50_1) between
+# search[0] and SL of entry_2_bit_0. The flow buffers every port of this
+# block with that cell, so the resizer may insert it here too.
+read_db $env(IN)
+set block [ord::get_db_block]
+set load [$block findInst entry_2_bit_0]
+set pin [$load findITerm SL]
+set source [$pin getNet]
+
+set buffer [odb::dbInst_create $block [[ord::get_db] findMaster sky130_fd_sc_hd__clkdlybuf4s50_1] search_0_delay]
+set output [odb::dbNet_create $block search_0_delayed]
+[$buffer findITerm A] connect $source
+[$buffer findITerm X] connect $output
+
+$load setDoNotTouch 0
+$pin disconnect
+$pin connect $output
+$load setDoNotTouch 1
+
+write_db $env(OUT)
