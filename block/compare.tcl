@@ -32,9 +32,14 @@ proc read_netlist {path} {
         if {[regexp {^module\s+\w+\s*\(.*\)$} $statement]} {
             continue
         }
-        if {[regexp {^wire\s+(\[\d+:\d+\]\s+)?(\w+)$} $statement -> range name]} {
+        if {[regexp {^wire\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)$} $statement -> high low name]} {
             if {[string match *bitline* $name]} {
-                lappend bitlines $name
+                if {$high eq ""} {
+                    error "bitline $name is not a bus"
+                }
+                for {set bit [expr {min($high, $low)}]} {$bit <= max($high, $low)} {incr bit} {
+                    lappend bitlines "$name\[$bit\]"
+                }
             }
             continue
         }
@@ -64,8 +69,16 @@ proc read_netlist {path} {
 
 # BUFFERS
 # The flow may buffer a net that a geral pin reads; the pin still reads
-# the netlist's net when a chain of kit buffers leads back to it.
-proc reaches {net expected} {
+# the netlist's net when a chain of kit buffers leads back to it. A
+# bitline is never buffered.
+proc buffer {master} {
+    regexp {^sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s[0-9]+|dlygate4sd[0-9]+|dlymetal6s[0-9]+s)_[0-9]+$} $master
+}
+
+proc reaches {net expected bitlines} {
+    if {$expected in $bitlines} {
+        return [expr {[$net getName] eq $expected}]
+    }
     for {set step 0} {$step < 8} {incr step} {
         if {[$net getName] eq $expected} {
             return 1
@@ -80,7 +93,7 @@ proc reaches {net expected} {
             return 0
         }
         set driver [lindex $drivers 0]
-        if {![regexp {^sky130_fd_sc_hd__(clk)?buf_\d+$} [[[$driver getInst] getMaster] getName]]} {
+        if {![buffer [[[$driver getInst] getMaster] getName]]} {
             return 0
         }
         set input [[$driver getInst] findITerm A]
@@ -140,7 +153,7 @@ proc compare {odb netlist} {
             incr pins
             if {$net eq "NULL"} {
                 lappend faults "$name/$pin: on no net, not $want"
-            } elseif {![reaches $net $want]} {
+            } elseif {![reaches $net $want $bitlines]} {
                 lappend faults "$name/$pin: on [$net getName], not $want"
             }
         }
@@ -154,20 +167,56 @@ proc compare {odb netlist} {
         }
     }
 
-    # BITLINES
-    set nets 0
-    foreach net [$block getNets] {
-        regexp {^(\w+)\[\d+\]$} [$net getName] -> base
-        if {[info exists base] && $base in $bitlines} {
-            incr nets
-            if {![$net isDoNotTouch]} {
-                lappend faults "[$net getName]: not dont_touch"
+    # COMPLEMENT DRIVERS
+    # repair_clock_inverters rewires any WEB driver that is not dont_touch
+    set drivers {}
+    foreach inst [$block getInsts] {
+        if {![dict exists $instances [$inst getName]]} {
+            continue
+        }
+        set iterm [$inst findITerm WEB]
+        if {$iterm eq "NULL" || [$iterm getNet] eq "NULL"} {
+            continue
+        }
+        foreach driver [[$iterm getNet] getITerms] {
+            if {[$driver isOutputSignal]} {
+                dict set drivers [[$driver getInst] getName] [$driver getInst]
             }
         }
-        unset -nocomplain base
     }
-    if {$nets == 0} {
-        lappend faults "no bitline net of the netlist in the database"
+    dict for {name inst} $drivers {
+        if {![$inst isDoNotTouch]} {
+            lappend faults "$name: drives WEB and is not dont_touch"
+        }
+    }
+
+    # BITLINES
+    # Only the geral outputs that the netlist puts on a bitline drive it
+    set nets 0
+    foreach name $bitlines {
+        set net [$block findNet $name]
+        if {$net eq "NULL"} {
+            lappend faults "$name: missing from the database"
+            continue
+        }
+        incr nets
+        if {![$net isDoNotTouch]} {
+            lappend faults "$name: not dont_touch"
+        }
+        foreach iterm [$net getITerms] {
+            if {![$iterm isOutputSignal]} {
+                continue
+            }
+            set inst [[$iterm getInst] getName]
+            set pin [[$iterm getMTerm] getName]
+            set wanted {}
+            if {[dict exists $instances $inst]} {
+                set wanted [lindex [dict get $instances $inst] 1]
+            }
+            if {![dict exists $wanted $pin] || [dict get $wanted $pin] ne $name} {
+                lappend faults "$name: driven by $inst/$pin, which the netlist does not put on it"
+            }
+        }
     }
 
     foreach fault $faults {
@@ -176,6 +225,7 @@ proc compare {odb netlist} {
     puts "instances = [dict size $found]"
     puts "pins = $pins"
     puts "bitlines = $nets"
+    puts "complements = [dict size $drivers]"
     puts "mismatches = [llength $faults]"
     return [llength $faults]
 }

@@ -61,7 +61,7 @@ proc report {output} {
     foreach line [split [string trimright $output \n] \n] {
         if {[regexp {^mismatch (.+)$} $line -> fault]} {
             lappend mismatches $fault
-        } elseif {[regexp {^(instances|pins|bitlines|mismatches) = (\d+)$} $line -> name value]} {
+        } elseif {[regexp {^(instances|pins|bitlines|complements|mismatches) = (\d+)$} $line -> name value]} {
             dict set counts $name $value
         } else {
             error "unexpected output line: $line"
@@ -120,7 +120,7 @@ proc edited_netlist {folder edits} {
     return $copy
 }
 
-set agree {instances 120 pins 1152 bitlines 24 mismatches 0}
+set agree {instances 120 pins 1152 bitlines 24 complements 16 mismatches 0}
 
 # ROUTED BLOCK
 test block-1.1 {the routed database agrees with the power netlist} -body {
@@ -130,33 +130,38 @@ test block-1.1 {the routed database agrees with the power netlist} -body {
 # FAULTS PLANTED IN THE DATABASE
 test block-2.1 {a column driver swapped for a kit three-state buffer fails} -body {
     planted block_swap_instance
-} -result {1 {instances 120 pins 1144 bitlines 24 mismatches 1} {{bank_0_bit_0: sky130_fd_sc_hd__ebufn_4 in place of geral_rdrv_4}} {}}
+} -result {1 {instances 120 pins 1144 bitlines 24 complements 16 mismatches 1} {{bank_0_bit_0: sky130_fd_sc_hd__ebufn_4 in place of geral_rdrv_4}} {}}
 
 test block-2.2 {a supply pin on no net fails} -body {
     planted block_open_supply
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 1} {{word_3_bit_5/VPWR: on no net, not VDD}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 1} {{word_3_bit_5/VPWR: on no net, not VDD}} {}}
 
 test block-2.3 {RE and REB exchanged on one latrd_1 fail} -body {
     planted block_swap_read_enables
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 2} {{word_6_bit_2/RE: on row_reb[2], not row_re[2]} {word_6_bit_2/REB: on row_re[2], not row_reb[2]}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 2} {{word_6_bit_2/RE: on row_reb[2], not row_re[2]} {word_6_bit_2/REB: on row_re[2], not row_reb[2]}} {}}
 
 test block-2.4 {a geral instance without dont_touch fails} -body {
     planted block_release_instance
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 1} {{entry_5_valid: not dont_touch}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 1} {{entry_5_valid: not dont_touch}} {}}
 
 test block-2.5 {a bitline without dont_touch fails} -body {
     planted block_release_bitline
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 1} {{global_bitline[6]: not dont_touch}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 1} {{global_bitline[6]: not dont_touch}} {}}
+
+test block-2.9 {a WEB inverter without dont_touch fails} -body {
+    lassign [planted block_release_complement] code counts mismatches
+    list $code [dict get $counts mismatches] [regexp {^control/.*word_complement: drives WEB and is not dont_touch$} [lindex $mismatches 0]]
+} -result {1 1 1}
 
 test block-2.6 {a kit inverter between search[0] and an SL pin fails} -body {
     planted block_invert_search
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 1} {{entry_2_bit_0/SL: on search_0_inverted, not search[0]}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 1} {{entry_2_bit_0/SL: on search_0_inverted, not search[0]}} {}}
 
 # A buffer in a dont_touch net can only come from a flow that broke
 # dont_touch, so the buffer rule must not accept it.
 test block-2.7 {a kit buffer between a local bitline and a column driver's A fails} -body {
     planted block_buffer_bitline
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 1} {{bank_0_bit_0/A: on bitline_0_0_buffered, not local_bitline_0[0]}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 1} {{bank_0_bit_0/A: on bitline_0_0_buffered, not local_bitline_0[0]}} {}}
 
 test block-2.8 {a kit driver added to a local bitline fails} -body {
     lassign [planted block_drive_bitline] code counts mismatches errors
@@ -180,7 +185,7 @@ test block-4.1 {a geral instance that the netlist lacks fails} -setup {
     compared $routed [edited_netlist $folder {{^\s*geral_latrd_1 word_7_bit_7 .*\n} {}}]
 } -cleanup {
     file delete -force $folder
-} -result {1 {instances 119 pins 1142 bitlines 24 mismatches 1} {{word_7_bit_7: a geral_latrd_1 that the netlist does not hold}} {}}
+} -result {1 {instances 119 pins 1142 bitlines 24 complements 16 mismatches 2} {{word_7_bit_7: a geral_latrd_1 that the netlist does not hold} {local_bitline_1[7]: driven by word_7_bit_7/Z, which the netlist does not put on it}} {}}
 
 test block-4.2 {a netlist instance that the database lacks fails} -setup {
     set folder [scratch_folder]
@@ -188,13 +193,13 @@ test block-4.2 {a netlist instance that the database lacks fails} -setup {
     compared $routed [edited_netlist $folder {{^(\s*)(geral_latbit_1) entry_7_valid (.*)$} "&\n\\1\\2 entry_8_valid \\3"}]
 } -cleanup {
     file delete -force $folder
-} -result {1 {instances 120 pins 1152 bitlines 24 mismatches 1} {{entry_8_valid: missing from the database}} {}}
+} -result {1 {instances 120 pins 1152 bitlines 24 complements 16 mismatches 1} {{entry_8_valid: missing from the database}} {}}
 
 test block-4.3 {the flow's netlist without supply pins fails on every supply pin} -body {
     lassign [compared $routed [file join $root build block geral_block.v]] code counts mismatches errors
     set supplies [lsearch -all -regexp $mismatches {^\w+/(VPWR: on VDD|VPB: on VDD|VGND: on VSS|VNB: on VSS), which the netlist does not connect$}]
     list $code $counts [llength $mismatches] [llength $supplies] $errors
-} -result {1 {instances 120 pins 672 bitlines 24 mismatches 480} 480 480 {}}
+} -result {1 {instances 120 pins 672 bitlines 24 complements 16 mismatches 480} 480 480 {}}
 
 # INPUTS THAT CANNOT BE READ
 test block-5.1 {an instance statement cut short is an error} -setup {
