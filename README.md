@@ -244,7 +244,7 @@ The configuration is `block/config.mk`, with a 5 ns clock (`block/constraint.sdc
 - `block/connect.tcl` runs after the power grid. global_connect skips dont_touch instances (ODB-0383), so the hook releases them, connects their supplies and sets them again.
 - CTS_ARGS builds the tree of clk alone, so the gated nets to WE keep their structure. repair_clock_inverters, which the flow runs before CTS, clones every inverter in the clock's fan-out whatever its loads, and stopped with ODB-0370 on WEB before its inverters were made dont_touch.
 
-Sign-off's routed check reads `6_final.odb` and `6_final.gds` under `build/block/results/sky130hd/geral_block/base`. `tests/block.test` runs `block/compare.tcl`, which compares every geral instance of the final database with the netlist with supplies: its cell, every pin and its net, and its dont_touch flag, and the dont_touch flag of every bitline. A pin may reach its net through kit buffers that the flow inserted.
+Sign-off's routed check reads `6_final.odb` and `6_final.gds` under `build/block/results/sky130hd/geral_block/base`. `tests/block.test` runs `block/compare.tcl`, which compares every geral instance of the final database with the netlist with supplies: its cell, every pin and its net, and its dont_touch flag. It also checks that every bitline is dont_touch and driven only by the geral outputs that the netlist puts on it, and that every WEB inverter is dont_touch. A pin other than a bitline's may reach its net through kit buffers that the flow inserted. The test plants faults in copies of the routed database with the OpenROAD scripts `tests/cases/block_*.tcl` (a geral_rdrv_4 swapped for an ebufn_4, VPWR of one bit left open, RE and REB exchanged, dont_touch cleared, an inverter or a driver added), and each must fail. A kit buffer before an SL pin must pass.
 
 ### Figures
 
