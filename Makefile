@@ -83,7 +83,8 @@ block:
 	tclsh block/array.tcl build/block/geral_block.v
 	tclsh block/array.tcl build/block/geral_block_power.v power
 	$(BLOCK_FLOW) > build/block/flow.log 2>&1 || { tail -n 40 build/block/flow.log; exit 1; }
-	sed -n '/^Log  *Elapsed/,/^Total/p' build/block/flow.log
+	awk '/^Log +Elapsed/ { table = "" } { table = table $$0 "\n" } /^Total/ { last = table } \
+		END { printf "%s", last }' build/block/flow.log
 
 check:
 	scripts/check.sh
