@@ -85,12 +85,12 @@ proc refused {odb netlist} {
 # PLANTED DATABASES
 # A script from tests/cases edits a copy of the routed database, which is
 # then compared with the netlist. A script that fails is an error.
-proc planted {name} {
+proc planted {name {settings {}}} {
     global cases routed netlist
     set folder [scratch_folder]
     set copy [file join $folder $name.odb]
     try {
-        lassign [run_openroad [file join $cases $name.tcl] [list IN $routed OUT $copy]] code output errors
+        lassign [run_openroad [file join $cases $name.tcl] [list IN $routed OUT $copy {*}$settings]] code output errors
         if {$code != 0 || ![file exists $copy]} {
             error "$name.tcl stopped with exit $code: $output$errors"
         }
@@ -170,12 +170,12 @@ test block-2.8 {a kit driver added to a local bitline fails} -body {
 
 # BUFFERS THE FLOW MAY INSERT
 test block-3.1 {a kit buffer between search[0] and an SL pin passes} -body {
-    planted block_buffer_search
+    planted block_buffer_search {MASTER sky130_fd_sc_hd__buf_2}
 } -result [list 0 $agree {} {}]
 
 # The flow buffered every port of this block with clkdlybuf4s50_1
 test block-3.2 {a kit delay buffer between search[0] and an SL pin passes} -body {
-    planted block_delay_search
+    planted block_buffer_search {MASTER sky130_fd_sc_hd__clkdlybuf4s50_1}
 } -result [list 0 $agree {} {}]
 
 # NETLIST EDITS
