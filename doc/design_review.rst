@@ -89,13 +89,14 @@ First review
        for both edges, a step chosen against 1 ps, and step times measured
        under ``taskset -c 0,1``.
      - ``scripts/check.sh`` prints each step's time. ``bash .ci/run`` of
-       commit 5512088 took 522 s on eight cores and 1060 s under
-       ``taskset -c 0,1``, of which the characterisation of the four
-       central cells at three corners took 479 s (one transient for each
-       load with every side state in it, a step that ``tests/char.test``
-       holds to within 0.5 ps of 1 ps). Ten cells are projected at about
-       14 minutes on two cores. The constraint tables and the block are
-       not built yet.
+       commit aeb34a4 took 1155 s under ``taskset -c 0,1`` (633 s on eight
+       cores at 34d0a86). The characterisation of the four central cells
+       at three corners took 418 s of it (one transient for each load with
+       every side state in it, a step that ``tests/char.test`` holds to
+       within 0.5 ps of 1 ps), and the block 119 s against its budget of
+       10 minutes. Ten cells are projected at about 14 minutes of
+       characterisation on two cores. The constraint tables are not built
+       yet.
    * - R7
      - A ROM bit drives one edge only, so its balance row has no figure.
      - medium

@@ -248,7 +248,7 @@ Sign-off's routed check reads `6_final.odb` and `6_final.gds` under `build/block
 
 ### Figures
 
-From `taskset -c 0,1 make block JOBS=2` at commit f641ae9. The flow's database after each step was the same as in a run on eight cores.
+From `taskset -c 0,1 make block JOBS=2` at commit f641ae9. The flow's database after each step had the same hash in runs on eight cores and in both CI runs of aeb34a4 and 34d0a86.
 
 | Figure | Value |
 |---|---|
@@ -259,20 +259,20 @@ From `taskset -c 0,1 make block JOBS=2` at commit f641ae9. The flow's database a
 | wire length after detailed routing | 7942 um |
 | worst setup slack at tt, 5 ns | 0.55 ns |
 
-The utilisation is above the 50% asked for, because the flow adds 44 port buffers, 13 clock buffers and 96 taps after the floorplan. The slack is the flow's own report with the kit's and our typical Liberty, and the block is not timed at the other corners yet.
+The utilisation is the cell area over the core area (4386.7 / 6869.1 = 0.639). It is above the 50% asked for, because the flow adds 44 port buffers, 13 clock buffers and 96 taps after the floorplan. The area of the geral cells is their sites times 1.2512 um2. The slack is the flow's own report with the kit's and our typical Liberty, and the block is not timed at the other corners yet.
 
-| Flow step | Time on two cores |
-|---|---|
-| synthesis of the control and the array netlist | 2 s |
-| floorplan, taps and power grid | 0 s |
-| placement | 2 s |
-| clock tree | 4 s |
-| global routing | 12 s |
-| detailed routing | 54 s |
-| fill, GDS merge and reports | 7 s |
-| whole `make block`, with the flow's start-up for each step | 114 s |
+| Flow step | `make block JOBS=2` at f641ae9 | CI step at aeb34a4 |
+|---|---|---|
+| synthesis of the control and the array netlist | 2 s | 2 s |
+| floorplan, taps and power grid | 0 s | 3 s |
+| placement | 2 s | 3 s |
+| clock tree | 4 s | 4 s |
+| global routing | 12 s | 13 s |
+| detailed routing | 54 s | 57 s |
+| fill, GDS merge and reports | 7 s | 7 s |
+| whole `make block`, with the flow's start-up for each step | 114 s | 119.4 s |
 
-The flow prints its step times at the end of `build/block/flow.log`, and `make block` repeats them.
+Both runs were under `taskset -c 0,1`, the second as a step of `bash .ci/run` in a fresh clone. The budget is 10 minutes on two cores. The flow prints its step times at the end of `build/block/flow.log`, and `make block` repeats them.
 
 ## Planned cells
 
@@ -310,23 +310,25 @@ Every cell that builds is over its bound:
 
 ## Budgets
 
-CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` of commit 5512088 in a fresh clone with an empty HOME took these times.
+CI must finish within 60 minutes on two cores. `make check` prints the time of each step. `bash .ci/run` in a fresh clone with an empty HOME took these times, on eight cores at commit 34d0a86 and under `taskset -c 0,1` at aeb34a4, which changed only this file.
 
 | Step | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| unit tests | 85.7 s | 83.4 s |
-| layout and netlists | 28.9 s | 46.1 s |
-| pin access | 3.6 s | 10.5 s |
-| extraction | 1.7 s | 3.6 s |
-| characterisation | 112.7 s | 479.2 s |
+| unit tests | 84.5 s | 82.3 s |
+| layout and netlists | 40.3 s | 48.8 s |
+| pin access | 3.6 s | 10.4 s |
+| extraction | 1.8 s | 3.1 s |
+| characterisation | 115.8 s | 418.0 s |
 | verilog models | 0.1 s | 0.1 s |
-| cell tests | 5.6 s | 13.1 s |
-| planned cells | 9.9 s | 19.1 s |
-| bench tests | 48.8 s | 62.3 s |
-| signoff run, three faults | 225.2 s | 343.0 s |
-| whole | 522 s | 1060 s |
+| block | 106.6 s | 119.4 s |
+| block test | 8.2 s | 7.6 s |
+| cell tests | 6.9 s | 12.1 s |
+| planned cells | 12.2 s | 16.7 s |
+| bench tests | 63.8 s | 57.5 s |
+| signoff run, three faults | 189.3 s | 378.8 s |
+| whole | 633 s | 1155 s |
 
-The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and the leakage bench about 7 s a corner for geral_latrd_1, whose 18 held states are the most. The block is not built yet.
+The unit tests run Magic fifteen times (`tests/describe.test`: nine refused descriptions and six builds) and route geral_latbit_1 three times and doc/planned's geral_wldrv_4 once (`tests/route.test`). Most of the layout step is the searches for geral_camx_1 (181 plans, about 18 s on one core), geral_rdrv_4 (240 plans, about 14 s) and geral_latrd_1 (164 plans). The sign-off run's balance benches take about 25 s a corner for geral_camx_1, which needs 20 copies of the cell in its transient, and the leakage bench about 7 s a corner for geral_latrd_1, whose 18 held states are the most.
 
 The characterisation budget on two cores is 20 minutes for the ten cells of the plan. The table gives the time of each cell's eight jobs at each corner, summed, from `taskset -c 0,1 make characterise JOBS=2` on the characteriser of commit 84b9ab9, which took 423 s.
 
