@@ -21,7 +21,7 @@ The loop's minimum three-states have pfet stacks that are weaker than W/N predic
 
 ## Setting up
 
-The machine needs Magic, xschem, netgen, ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; a run that ends `SIGNOFF OPEN` still has items in `signoff/pending`.
+The machine needs Magic, xschem, netgen, ngspice, Icarus Verilog, Yosys, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; a run that ends `SIGNOFF OPEN` still has items in `signoff/pending`.
 
 Build the library from source:
 
@@ -304,6 +304,7 @@ Every cell that builds is over its bound:
 | OpenROAD 26Q2 | pin access analysis on the sky130hd platform (`scripts/pin_access.tcl`) and the block test (`block/compare.tcl`) |
 | OpenROAD-flow-scripts | the block, from the floorplan to the final GDS, on the sky130hd platform |
 | Yosys 0.69 | synthesis of the block's control (`block/synth.tcl`) |
+| KLayout 0.30 | the block's final GDS, merged by the flow |
 | ngspice 45 | the characteriser and the leakage, reference and balance benches |
 | Icarus Verilog 13 | compiles the models and runs geral_latrd_1's testbench |
 | tclsh 8.6 with tcltest | unit tests |
