@@ -74,7 +74,7 @@ verilog:
 # with its step times at the end.
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BLOCK_FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(JOBS)
+	WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(JOBS) GERAL_CELLS="$(CELLS)"
 
 block:
 	rm -rf build/block

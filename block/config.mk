@@ -1,6 +1,6 @@
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 GERAL_ROOT := $(abspath $(BLOCK_DIR)/..)
-GERAL_CELLS := geral_latbit_1 geral_latrd_1 geral_rdrv_4 geral_camx_1
+$(if $(GERAL_CELLS),,$(error GERAL_CELLS is not set; the project's make block sets it))
 
 export DESIGN_NAME = geral_block
 export DESIGN_NICKNAME = geral_block
