@@ -9,43 +9,8 @@ set cases [file join $root tests cases]
 set procedures_only 1
 source $script
 
-# Runs the script under OpenROAD with some variables set, returns {code stdout stderr}
 proc run_pin_access {settings} {
-    global env script
-    set saved {}
-    foreach {name value} $settings {
-        if {[info exists env($name)]} {
-            dict set saved $name $env($name)
-        }
-        set env($name) $value
-    }
-    set folder [scratch_folder]
-    set status [catch {
-        exec openroad -exit -no_init -no_splash $script </dev/null >[file join $folder stdout] 2>[file join $folder stderr]
-    } message options]
-    foreach {name value} $settings {
-        unset env($name)
-    }
-    dict for {name value} $saved {
-        set env($name) $value
-    }
-
-    set streams {}
-    foreach stream {stdout stderr} {
-        set channel [open [file join $folder $stream]]
-        lappend streams [read $channel]
-        close $channel
-    }
-    file delete -force $folder
-
-    set code 0
-    if {$status} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            error $message
-        }
-    }
-    return [list $code {*}$streams]
+    run_openroad $::script $settings
 }
 
 # Table lines by kind. Any other line in the output is an error.

@@ -91,3 +91,45 @@ proc run_command_bench {script folder arguments changes {path {}}} {
     close $channel
     return [list $code $output $text $folder]
 }
+
+# OPENROAD SCRIPTS
+# Runs a script under OpenROAD with some variables set, returns
+# {code stdout stderr}. A run killed by a signal gives the signal's name
+# as its code.
+proc run_openroad {path settings} {
+    global env
+    set saved {}
+    foreach {name value} $settings {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        set env($name) $value
+    }
+    set folder [scratch_folder]
+    set status [catch {
+        exec openroad -exit -no_init -no_splash $path </dev/null >[file join $folder stdout] 2>[file join $folder stderr]
+    } message options]
+    foreach {name value} $settings {
+        unset env($name)
+    }
+    dict for {name value} $saved {
+        set env($name) $value
+    }
+
+    set streams {}
+    foreach stream {stdout stderr} {
+        set channel [open [file join $folder $stream]]
+        lappend streams [read $channel]
+        close $channel
+    }
+    file delete -force $folder
+
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ni {CHILDSTATUS CHILDKILLED}} {
+            error $message
+        }
+    }
+    return [list $code {*}$streams]
+}
