@@ -147,11 +147,12 @@ Second review
        wires one REB to the wrong word.
      - ``plan:case:complement_pair_assertion``.
    * - S3
-     - A late REB is not timed, because the three-state arcs start from RE
-       only.
+     - A late REB or SLB is not timed, because the three-state arcs start
+       from RE only and the compare arcs from SL only.
      - Not built yet. The descriptions now name the complement of each
        enable (``enable_bar`` in ``latch`` and ``three_state``), so that the
-       characteriser can write arcs from WEB and REB as well.
+       characteriser can write arcs from WEB and REB as well. SLB, on which
+       MATCH depends whenever the stored bit is 1, needs the same arcs.
      - ``plan:case:complement_pin_arcs``.
    * - S4
      - An unwritten CAM entry can match after power-up, because the valid

@@ -13,7 +13,7 @@ A cell is written as a short Tcl description of its stages in `cells/`. The pack
 | geral_rdrv_4 | read-bitline driver of drive 4, Z = !A while RE is high | A, RE, REB, Z | 19 | 23.77 | ebufn_4 (16.27) |
 | geral_camx_1 | storage bit with an XNOR compare in AOI22 form, MATCH = !(Q & SLB \| !Q & SL) | D, WE, WEB, SL, SLB, MATCH | 19 | 23.77 | dlxtp_1 plus xnor2_1 (23.77) |
 
-Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.46 times the area of ebufn_4, and that miss is in `signoff/pending`. `tests/cells.test` holds each cell to the sites of this table (`site_budgets` at the head of the file).
+Every cell also has VPWR, VGND, VPB and VNB. WEB, REB and SLB are driven from outside and must be the complements of WE, RE and SL. The library's arcs from WE, RE and SL assume that the complement switches at the same instant. A complement that lags, as one from an inverter does, delays the output by about its lag, and the library has no arcs from WEB, REB or SLB yet, so STA does not time a path through them. The areas are the figures of `signoff run signoff/geral.toml` on the commit that last changed this table. The other six cells of the plan are listed in `signoff/pending`; their descriptions are in `doc/planned` (see Planned cells). geral_camx_1 meets its area goal exactly, at 19 sites. geral_rdrv_4 is 1.46 times the area of ebufn_4, and that miss is in `signoff/pending`. `tests/cells.test` holds each cell to the sites of this table (`site_budgets` at the head of the file).
 
 The kit's cells use pfet_01v8_hvt, and ours use pfet_01v8, which at L = 0.15 um leaks about a hundred times more. Every pfet of ours that holds the full supply in some held state is therefore at L = 0.18 um or longer (see Leakage).
 
